@@ -1,0 +1,48 @@
+* laidra_pad: 1.8 V output pad cell, top level (hand-written).
+* Ports: PAD A OE DS0 DS1 DS2 VDD VSS. A is the data, OE=1 drives, DS0..2 is the static drive code
+* (0,1,2,3 -> 2,4,8,12 mA; 4..7 -> 24 mA). Every NMOS body is VSS, every PMOS body VDD.
+* The top holds only instances and the estimated wire loads between blocks; the blocks are:
+*   laidra_decode  DS0..2 -> EN1..4 (static CMOS)
+*   laidra_predrv  break-before-make, tapered, per finger group; NG last stages to NFOOT, PG from PHEAD
+*   laidra_ncore   NMOS half: 12 nfet fingers (laidra_nout) + dynamic-floating-gate keeper (laidra_dfgn)
+*   laidra_pout    12 pfet fingers with their bleeders and coupling capacitors
+*   laidra_dfgp    PMOS dynamic-floating-gate keeper (MR2, MC2, Mdp1)
+*   laidra_clamp   RC-triggered VDD-to-VSS power clamp
+.include laidra_decode.spice
+.include laidra_predrv.spice
+.include laidra_ncore.spice
+.include laidra_pout.spice
+.include laidra_dfgp.spice
+.include laidra_clamp.spice
+
+.subckt laidra_pad PAD A OE DS0 DS1 DS2 VDD VSS
+xdec  DS0 DS1 DS2 EN1 EN2 EN3 EN4 VDD VSS laidra_decode
+xpre  A OE EN1 EN2 EN3 EN4 NDF PDF NFOOT PHEAD NG0 NG1 NG2 NG3 NG4 PG0 PG1 PG2 PG3 PG4 VDD VSS
++     laidra_predrv
+xncore PAD VSS VDD NDF NFOOT NG0 NG1 NG2 NG3 NG4 laidra_ncore
+xpout PAD VDD PG0 PG1 PG2 PG3 PG4 laidra_pout
+xdfgp VDD VSS PDF PHEAD laidra_dfgp
+xclamp VDD VSS laidra_clamp
+* Estimated wire loads between blocks (estimates, plain capacitors; a drawn block loses them).
+* Gate buses from the pre-driver to the finger rows: about 60 um of metal 2 each at 0.04 fF/um.
+cw_ng0 NG0 VSS 2.4f
+cw_ng1 NG1 VSS 2.4f
+cw_ng2 NG2 VSS 2.4f
+cw_ng3 NG3 VSS 2.4f
+cw_ng4 NG4 VSS 2.4f
+cw_pg0 PG0 VDD 2.4f
+cw_pg1 PG1 VDD 2.4f
+cw_pg2 PG2 VDD 2.4f
+cw_pg3 PG3 VDD 2.4f
+cw_pg4 PG4 VDD 2.4f
+* NDF/PDF and NFOOT/PHEAD runs across the cell: about 80 um each.
+cw_ndf NDF VSS 3.2f
+cw_pdf PDF VDD 3.2f
+cw_nfoot NFOOT VSS 6f
+cw_phead PHEAD VDD 6f
+* Decode outputs to the pre-driver: about 40 um each.
+cw_en1 EN1 VSS 1.6f
+cw_en2 EN2 VSS 1.6f
+cw_en3 EN3 VSS 1.6f
+cw_en4 EN4 VSS 1.6f
+.ends laidra_pad
