@@ -1,0 +1,60 @@
+* zap_ps: PS-mode HBM stress on the Laidra pad at code 2 mA (DS = 000), A = OE = 0.
+* Positive 500 V HBM into PAD, VSS grounded, VDD floating (200 pF to VSS stands for the rest of the
+* chip). Start from rest: every node at 0 V (uic). Prints the corner's nfet threshold (a replica
+* finger, Vgs at 100 nA * W/L with Vds = 0.1 V); the post script laidra.post zap_ps then prints
+* ton_ns (least over the unused groups G1..G4), share, hold_n_ns, rail and pad peaks and the HBM
+* peak current from zap_ps.dat.
+.include ../ip/laidra_pad.spice
+.include hbm.inc
+.param vhbm=500 ain=0 oein=0
+XDUT PAD A OE DS0 DS1 DS2 VDD 0 laidra_pad
+* rest of the chip between the floating rail and VSS
+Cchip VDD 0 200p
+* A, OE and the code pins tied to VSS through the core's driver (about 1 kOhm) or the chip's tie;
+* a run case sets ain/oein to 1, tying them to the floating VDD instead
+Ra A atie 1k
+Roe OE oetie 1k
+Eatie atie 0 VDD 0 {ain}
+Eoetie oetie 0 VDD 0 {oein}
+Rds0 DS0 0 1k
+Rds1 DS1 0 1k
+Rds2 DS2 0 1k
+* the stress: meter then HBM network
+Vmeter PAD hbm_out 0
+XHBM hbm_out 0 hbm_js001 vhbm={vhbm}
+* replica finger for the constant-current threshold (W 20, L 0.15: Id = 100 nA * W/L = 13.3 uA)
+Vrd rd 0 0.1
+Vrg rg 0 0
+XREP rd rg 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=16 as=5.8 pd=41.6 ps=40.58
+.control
+set num_threads=1
+dc Vrg 0 1.2 0.002
+meas dc vth_n when i(Vrd)=-13.333e-6
+tran 0.05n 300n uic
+set wr_singlescale
+set wr_vecnames
+let ipad = -i(Vmeter)
+let vrail = v(VDD)
+let vpad = v(PAD)
+let vndf = v(xdut.ndf)
+let vpdf = v(xdut.pdf)
+let vg0 = v(xdut.ng0)
+let vg1 = v(xdut.ng1)
+let vg2 = v(xdut.ng2)
+let vg3 = v(xdut.ng3)
+let vg4 = v(xdut.ng4)
+let id0 = @m.xdut.xncore.xnout.xm0.msky130_fd_pr__nfet_01v8[id]
+let id1 = @m.xdut.xncore.xnout.xm1.msky130_fd_pr__nfet_01v8[id]
+let id2 = @m.xdut.xncore.xnout.xm2.msky130_fd_pr__nfet_01v8[id]
+let id3 = @m.xdut.xncore.xnout.xm3.msky130_fd_pr__nfet_01v8[id]
+let id4 = @m.xdut.xncore.xnout.xm4.msky130_fd_pr__nfet_01v8[id]
+let id5 = @m.xdut.xncore.xnout.xm5.msky130_fd_pr__nfet_01v8[id]
+let id6 = @m.xdut.xncore.xnout.xm6.msky130_fd_pr__nfet_01v8[id]
+let id7 = @m.xdut.xncore.xnout.xm7.msky130_fd_pr__nfet_01v8[id]
+let id8 = @m.xdut.xncore.xnout.xm8.msky130_fd_pr__nfet_01v8[id]
+let id9 = @m.xdut.xncore.xnout.xm9.msky130_fd_pr__nfet_01v8[id]
+let id10 = @m.xdut.xncore.xnout.xm10.msky130_fd_pr__nfet_01v8[id]
+let id11 = @m.xdut.xncore.xnout.xm11.msky130_fd_pr__nfet_01v8[id]
+wrdata zap_ps.dat ipad vrail vpad vndf vpdf vg0 vg1 vg2 vg3 vg4 id0 id1 id2 id3 id4 id5 id6 id7 id8 id9 id10 id11
+.endc
+.end

@@ -1,0 +1,21 @@
+* laidra_dfgn: the NMOS dynamic-floating-gate keeper network (MR1, MC1, Mdn1).
+* Ports: VDD VSS NDF NFOOT. NFOOT is the foot of every NG last stage in laidra_predrv; it reaches VSS
+* only through Mdn1, whose gate NDF reaches VDD through the long-channel pfet resistor MR1 and is
+* tied to VSS by the nfet MOS capacitor MC1. Powered: NDF = VDD, Mdn1 on, a disabled group's gate is
+* held at VSS. PS zap (VDD floats up): MC1 holds NDF under Mdn1's threshold for the hold time, so
+* NFOOT and every NG net float and are coupled up by the fingers' drain overlap.
+.subckt laidra_dfgn VDD VSS NDF NFOOT
+* MR1: two series segments of pfet 0.42/20 (the kit's models stop at L = 20.2 um: DR-9), gate VSS so
+* that NDF reaches a full VDD. At a 3 V stress rail one segment passes about 1.9 uA, two in series
+* about half; against MC1 this holds NDF under 0.5 V for about 80 ns (40 ns budget, DR-3).
+XMR1a mr1_m VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR1b NDF VSS mr1_m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* MC1: nfet MOS capacitor, gate NDF, source/drain/body VSS: 8 x 8 um, Cox about 550 fF; depleted in
+* the hold (about 0.25 Cox, 140 fF), inverted once NDF is high (ready time, printed by ramp).
+XMC1 VSS NDF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Mdn1: the keeper, NFOOT to VSS. It carries the fall current of every NG net (up to 12 fingers,
+* about 0.8 pF, in about 1 ns: 1.5 mA peak); 20 um keeps the NFOOT bounce under 150 mV.
+XMdn1 NFOOT NDF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Estimated wire load (estimate): MR1's two 20 um segments and the MC1 strap, about 50 um of metal 1.
+cw_mr1 mr1_m VSS 1f
+.ends laidra_dfgn
