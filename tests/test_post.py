@@ -1,0 +1,166 @@
+"""The zap, ramp and func figures from synthetic run folders: known answers, both orders of the
+worst-case picks, and missing or garbled inputs that must fail."""
+import pytest
+
+from laidra import func_pattern, post
+
+NOUT = """.subckt laidra_nout PAD VSS NG0 NG1 NG2 NG3 NG4
+""" + "\n".join(
+    f"XM{k} PAD NG{g} VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=16 as=5.8 pd=41.6 ps=40.58"
+    for k, g in enumerate([0, 1, 2, 2, 3, 3, 4, 4, 4, 4, 4, 4])) + "\n.ends laidra_nout\n"
+
+
+def write_dat(path, cols):
+    names = list(cols)
+    n = len(cols["time"])
+    lines = [" ".join(names)]
+    for k in range(n):
+        lines.append(" ".join(f"{cols[c][k]:.9e}" for c in names))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def pulse(t, t_on, t_off, hi=1.0, lo=0.0):
+    return [hi if t_on <= x < t_off else lo for x in t]
+
+
+def zap_folder(tmp_path, on_ns, mode="ps", fingers=None):
+    t = [k * 0.5e-9 for k in range(401)]                      # 0..200 ns
+    cols = {"time": t, "ipad": [0.33 if 9.9e-9 < x < 10.1e-9 else 0.1 for x in t],
+            "vrail": [2.5] * len(t), "vpad": [3.5] * len(t),
+            "vndf": [0.2] * len(t), "vpdf": [1.5] * len(t)}
+    pre = "vg" if mode == "ps" else "vsg"
+    cols[f"{pre}0"] = pulse(t, 5e-9, 150e-9)
+    for g, on in enumerate(on_ns, start=1):
+        cols[f"{pre}{g}"] = pulse(t, 5e-9, 5e-9 + on * 1e-9)
+    if mode == "ps":
+        for k in range(12):
+            cols[f"id{k}"] = [(fingers or [2e-3] * 12)[k]] * len(t)
+    write_dat(tmp_path / f"zap_{mode}.dat", cols)
+    (tmp_path / "run.log").write_text("vth_n = 0.6\nvth_p = 0.55\n")
+    (tmp_path / "cells.spice").write_text(NOUT)
+    return tmp_path
+
+
+def test_zap_ton_is_the_least_group_in_either_order(tmp_path):
+    (tmp_path / "a").mkdir()
+    a = post.zap("ps", zap_folder(tmp_path / "a", [40, 30, 50, 60]))
+    assert a["ton_ns"] == pytest.approx(30, abs=0.6)
+    assert a["ton_g2_ns"] == pytest.approx(30, abs=0.6)
+    (tmp_path / "b").mkdir()
+    b = post.zap("ps", zap_folder(tmp_path / "b", [60, 50, 30, 40]))
+    assert b["ton_ns"] == pytest.approx(30, abs=0.6)
+    assert b["ton_g3_ns"] == pytest.approx(30, abs=0.6)
+    assert a["hold_n_ns"] == pytest.approx(200, abs=1)        # NDF never rose
+    assert a["rail_peak_v"] == 2.5 and a["ipk_a"] == pytest.approx(0.33)
+
+
+def test_zap_share_known_answer(tmp_path):
+    fingers = [2e-3] * 12
+    fingers[7] = 1e-3                                          # one finger at half the density
+    s = post.zap("ps", zap_folder(tmp_path, [40, 40, 40, 40], fingers=fingers))
+    assert s["share"] == pytest.approx(0.5)
+
+
+def test_zap_nd_reads_the_pfet_threshold(tmp_path):
+    f = post.zap("nd", zap_folder(tmp_path, [45, 35, 55, 65], mode="nd"))
+    assert f["ton_ns"] == pytest.approx(35, abs=0.6)
+    assert "share" not in f
+
+
+def test_zap_fails_on_missing_or_garbled_input(tmp_path):
+    d = zap_folder(tmp_path, [40, 40, 40, 40])
+    (d / "run.log").write_text("vth_n = 0.6\nvth_n = 0.7\n")         # two thresholds
+    with pytest.raises(post.PostError):
+        post.zap("ps", d)
+    (d / "run.log").write_text("vth_n = 7.0\n")                      # not a threshold
+    with pytest.raises(post.PostError):
+        post.zap("ps", d)
+    (d / "run.log").write_text("nothing\n")
+    with pytest.raises(post.PostError):
+        post.zap("ps", d)
+    (d / "run.log").write_text("vth_n = 0.6\n")
+    (d / "cells.spice").write_text(NOUT.replace("XM11", "XMB11"))    # 11 fingers only
+    with pytest.raises(post.PostError):
+        post.zap("ps", d)
+
+
+def test_finger_widths_reads_continuations_and_refuses_missing(tmp_path):
+    text = ".subckt laidra_nout PAD VSS G\nXM0 PAD G VSS VSS sky130_fd_pr__nfet_01v8\n+ w=18 l=0.15\n.ends\n"
+    assert post.finger_widths(text, "laidra_nout") == {"id0": 18.0}
+    with pytest.raises(post.PostError):
+        post.finger_widths(text, "laidra_pout")
+    with pytest.raises(post.PostError):
+        post.finger_widths(text.replace("w=18", "w={wf}"), "laidra_nout")
+
+
+def ramp_folder(tmp_path, clamp2, clamp24, glitch2, glitch24, ndf_end=1.9):
+    t = [k * 10e-9 for k in range(1001)]                         # 0..10 us
+    vdd = [min(1.98, x / 1e-6 * 1.98) for x in t]
+    cols = {"time": t, "vdd": vdd,
+            "vpad_2": [glitch2 if 1e-6 < x < 1.2e-6 else 0.0 for x in t],
+            "vpad_24": [glitch24 if 1e-6 < x < 1.2e-6 else 0.0 for x in t],
+            "iclamp_2": [clamp2 if 0.5e-6 < x < 0.6e-6 else 0.0 for x in t],
+            "iclamp_24": [clamp24 if 0.5e-6 < x < 0.6e-6 else 0.0 for x in t]}
+    for c in (2, 24):
+        cols[f"vndf_{c}"] = [0.0 if x < 5e-6 else ndf_end for x in t]
+        cols[f"vpdf_{c}"] = [v if x < 6e-6 else 0.0 for x, v in zip(t, vdd)]
+    write_dat(tmp_path / "ramp.dat", cols)
+    return tmp_path
+
+
+def test_ramp_takes_the_worse_code_in_either_order(tmp_path):
+    (tmp_path / "a").mkdir()
+    (tmp_path / "b").mkdir()
+    a = post.ramp(ramp_folder(tmp_path / "a", 0.4e-3, 0.9e-3, 0.12, 0.05))
+    b = post.ramp(ramp_folder(tmp_path / "b", 0.9e-3, 0.4e-3, 0.05, 0.12))
+    for f in (a, b):
+        assert f["clamp_peak_ma"] == pytest.approx(0.9)
+        assert f["glitch_mv"] == pytest.approx(120)
+        assert f["ready_n_us"] == pytest.approx(5.0, abs=0.02)
+        assert f["ready_p_us"] == pytest.approx(6.0, abs=0.02)
+
+
+def test_ramp_fails_when_a_keeper_is_not_on(tmp_path):
+    with pytest.raises(post.PostError):
+        post.ramp(ramp_folder(tmp_path, 0.4e-3, 0.4e-3, 0.1, 0.1, ndf_end=1.5))
+
+
+def func_folder(tmp_path, vpad_of, ready=True):
+    slots = func_pattern.schedule()
+    vdd = 1.8
+    t = [0.0, slots[0].start - 1e-9]
+    for s in slots:
+        t += [s.start + 1e-9, s.end - 1e-9]
+    t.append(slots[-1].end + 10e-9)
+    cols = {"time": t, "vdd": [vdd] * len(t)}
+    v = [vpad_of(x, slots, vdd) for x in t]
+    cols["vpad_2"] = v
+    cols["vpad_24"] = v
+    cols["vndf_2"] = [vdd if ready else 0.5] * len(t)
+    cols["vpdf_2"] = [0.0] * len(t)
+    write_dat(tmp_path / "func.dat", cols)
+    return tmp_path
+
+
+def perfect(x, slots, vdd):
+    for s in slots:
+        if s.start <= x <= s.end + 5e-9:
+            return (vdd if s.a else 0.0) if s.oe else vdd / 2
+    return vdd / 2
+
+
+def test_func_counts_no_error_on_a_perfect_pad(tmp_path):
+    assert post.func(func_folder(tmp_path, perfect))["errors"] == 0
+
+
+def test_func_counts_a_pad_that_never_releases(tmp_path):
+    def stuck(x, slots, vdd):
+        v = perfect(x, slots, vdd)
+        return vdd if v == vdd / 2 and x > slots[0].start else v     # holds VDD when tristate
+    f = post.func(func_folder(tmp_path, stuck))
+    assert f["errors_2"] == 3 and f["errors"] == 6
+
+
+def test_func_refuses_a_cell_that_is_not_ready(tmp_path):
+    with pytest.raises(post.PostError):
+        post.func(func_folder(tmp_path, perfect, ready=False))
