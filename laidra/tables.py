@@ -1,7 +1,7 @@
 """Device tables of nfet_01v8 and pfet_01v8 at each locked corner, from ngspice sweeps.
 
-`python3 -m laidra.tables [OUTDIR]` (make tables) writes, for every corner of
-signoff/laidra.limits.toml, into OUTDIR (default build/tables):
+`python3 -m laidra.tables [--corner NAME] [OUTDIR]` (make tables) writes, for every corner of
+signoff/laidra.limits.toml (or the one named), into OUTDIR (default build/tables):
   CORNER.gmid_n.csv, CORNER.gmid_p.csv  L = 0.15 um, |Vds| = vdd/2: vgs, id_per_um, gm_over_id
   CORNER.drive.csv                      |Vgs| = vdd, |Vds| = 0.1 vdd, L = 0.15: n_ma_per_um, p_ma_per_um
   CORNER.mos_r.csv                      the long-channel MOS resistors (pfet 0.5/20 um as in MR1,
@@ -105,7 +105,7 @@ let p_ma_per_um = i(vdrp) / 10 * 1000
 print n_ma_per_um p_ma_per_um > drive.txt
 dc vr 0 3.6 0.05
 let rail = v(r)
-let p_mr_ua = -i(vmrp) * 1e6
+let p_mr_ua = i(vmrp) * 1e6
 let n_mr_ua = i(vmrn) * 1e6
 let clamp_ma_per_um = -i(vr) / 10 * 1000 - (p_mr_ua + n_mr_ua) / 1e4
 wrdata mos_r.dat rail p_mr_ua n_mr_ua clamp_ma_per_um
@@ -194,10 +194,23 @@ def load(outdir: Path, corner: str, what: str) -> Dict[str, List[float]]:
 
 
 def main(argv: List[str]) -> int:
-    outdir = Path(argv[0]) if argv else ROOT / "build" / "tables"
+    args = list(argv)
+    only = None
+    if args[:1] == ["--corner"]:
+        if len(args) < 2:
+            print("usage: python3 -m laidra.tables [--corner NAME] [OUTDIR]", file=sys.stderr)
+            return 2
+        only = args[1]
+        args = args[2:]
+    outdir = Path(args[0]) if args else ROOT / "build" / "tables"
     outdir.mkdir(parents=True, exist_ok=True)
     try:
-        for c in corners():
+        cs = corners()
+        if only is not None:
+            cs = [c for c in cs if c["name"] == only]
+            if not cs:
+                raise TableError(f"no corner '{only}' in {LIMITS.name}")
+        for c in cs:
             make(c, outdir)
             print(f"tables at {c['name']}: written to {outdir}")
     except (TableError, subprocess.TimeoutExpired, OSError) as e:

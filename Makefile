@@ -1,0 +1,92 @@
+# Laidra 1.8 V output pad cell: the project's make targets.
+#   make typ        the whole cell at typical: codes, drive, both zaps, ramp, idle, func, one table
+#   make zap MODE=PS|ND CODE=2|4|8|12|24 CORNER=tt|ss|ff TEMP=0|27|70
+#                   one stress case at one of the five locked corners
+#   make drive CODE=2|4|8|12|24   sink and source current for one setting (tt)
+#   make tables     device tables at every corner (build/tables)
+#   make sizes      first-cut sizes from the tables, and the model-bin check of every transistor
+#   make cases      the run cases of the zaps with A = OE = 1 and with A = 0, OE = 1 (DR-5)
+#   make test       pytest, then `signoff run` on every configuration in signoff/, then the
+#                   pending list
+# Every simulation goes through `signoff sim` (the project's sign-off command), one thread an
+# ngspice run, results under build/.
+
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIG := signoff/laidra.toml
+J ?= 8
+OUT := build
+
+MODE ?= PS
+CODE ?= 2
+CORNER ?= tt
+TEMP ?= 27
+
+CODES := 2 4 8 12 24
+# the five locked corners as process and temperature
+CORNER_tt_27 := tt
+CORNER_ss_0 := ss_cold
+CORNER_ss_70 := ss_hot
+CORNER_ff_0 := ff_cold
+CORNER_ff_70 := ff_hot
+LOCKED := $(CORNER_$(CORNER)_$(TEMP))
+
+# a bad argument stops make with one line naming the allowed values
+ifneq ($(filter zap drive,$(MAKECMDGOALS)),)
+  ifeq ($(filter $(CODE),$(CODES)),)
+    $(error CODE=$(CODE): allowed values are 2, 4, 8, 12, 24)
+  endif
+endif
+ifneq ($(filter zap,$(MAKECMDGOALS)),)
+  ifeq ($(filter $(MODE),PS ND),)
+    $(error MODE=$(MODE): allowed values are PS, ND)
+  endif
+  ifeq ($(filter $(CORNER),tt ss ff),)
+    $(error CORNER=$(CORNER): allowed values are tt, ss, ff)
+  endif
+  ifeq ($(filter $(TEMP),0 27 70),)
+    $(error TEMP=$(TEMP): allowed values are 0, 27, 70)
+  endif
+  ifeq ($(LOCKED),)
+    $(error CORNER=$(CORNER) TEMP=$(TEMP): allowed pairs are tt 27, ss 0, ss 70, ff 0, ff 70)
+  endif
+endif
+
+.PHONY: typ zap drive tables sizes cases test clean
+
+typ:
+	$(PYTHON) -m laidra.tables --corner tt $(OUT)/tables
+	signoff sim $(CONFIG) codes drive zap_ps zap_nd ramp idle func --corner tt -j $(J) --out $(OUT)/typ
+
+zap:
+	signoff sim $(CONFIG) zap_$(shell echo $(MODE) | tr A-Z a-z) --corner $(LOCKED) --at code=$(CODE) -j 1 \
+	  --out $(OUT)/zap/$(MODE)_$(CODE)_$(LOCKED)
+
+drive:
+	signoff sim $(CONFIG) drive --corner tt --at code=$(CODE) -j 1 --out $(OUT)/drive/$(CODE)
+
+tables:
+	$(PYTHON) -m laidra.tables $(OUT)/tables
+
+sizes:
+	@test -f $(OUT)/tables/tt.drive.csv || $(PYTHON) -m laidra.tables $(OUT)/tables
+	$(PYTHON) -m laidra.sizing $(OUT)/tables
+
+cases:
+	@for c in "ain=1 oein=1" "ain=0 oein=1"; do \
+	  for b in zap_ps zap_nd; do \
+	    at=$$(echo $$c | tr ' ' ','); d=$(OUT)/cases/$$b-$$(echo $$c | tr ' =' '_-'); \
+	    signoff sim $(CONFIG) $$b --corner tt --at $$at -j 1 --out $$d || exit 1; \
+	  done; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q tests
+	@set -e; for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$c"; signoff run $$c; \
+	done
+	@echo "---- signoff/pending ----"; cat signoff/pending
+
+clean:
+	rm -rf $(OUT)
