@@ -66,8 +66,10 @@ Xnn0p2 xn0_0 pgoff0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.4872 as=0.
 Xn1_0n xn1_0 xn0_0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2
 Xn1_0p xn1_0 xn0_0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.4872 as=0.4872 pd=2.84 ps=2.84
 * penultimate: drives the last stage (3.0 um of gate), about a quarter of it
+* Its pfet is long (L 1 um, half width) to slow NG's fall (fingers off), whose current flows
+* through NFOOT and Mdn1: at 24 mA the func bench's NFOOT bounce fell from 229 to 131 mV at ff_hot.
 Xn2_0n xn2_0 xn1_0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2
-Xn2_0p xn2_0 xn1_0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.4872 as=0.4872 pd=2.84 ps=2.84
+Xn2_0p xn2_0 xn1_0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.2436 as=0.2436 pd=2.0 ps=2.0
 * last stage: pull-down 1.0 um to NFOOT (1.0 um a finger: Ron*C of the gate net well under 0.3 ns),
 * pull-up 2.0 um/0.2 from VDD (2.0 um a finger)
 Xn3_0n NG0 xn2_0 NFOOT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16
@@ -109,8 +111,10 @@ Xnn1p3 xn0_1 pgoff1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.4872 as=0.
 Xn1_1n xn1_1 xn0_1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2
 Xn1_1p xn1_1 xn0_1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.4872 as=0.4872 pd=2.84 ps=2.84
 * penultimate: drives the last stage (3.0 um of gate), about a quarter of it
+* Its pfet is long (L 1 um, half width) to slow NG's fall (fingers off), whose current flows
+* through NFOOT and Mdn1: at 24 mA the func bench's NFOOT bounce fell from 229 to 131 mV at ff_hot.
 Xn2_1n xn2_1 xn1_1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2
-Xn2_1p xn2_1 xn1_1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.4872 as=0.4872 pd=2.84 ps=2.84
+Xn2_1p xn2_1 xn1_1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.2436 as=0.2436 pd=2.0 ps=2.0
 * last stage: pull-down 1.0 um to NFOOT (1.0 um a finger: Ron*C of the gate net well under 0.3 ns),
 * pull-up 2.0 um/0.2 from VDD (2.0 um a finger)
 Xn3_1n NG1 xn2_1 NFOOT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16
@@ -154,8 +158,10 @@ Xnn2p3 xn0_2 pgoff2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.4872 as=0.
 Xn1_2n xn1_2 xn0_2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2
 Xn1_2p xn1_2 xn0_2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.4872 as=0.4872 pd=2.84 ps=2.84
 * penultimate: drives the last stage (6.0 um of gate), about a quarter of it
+* Its pfet is long (L 1 um, half width) to slow NG's fall (fingers off), whose current flows
+* through NFOOT and Mdn1: at 24 mA the func bench's NFOOT bounce fell from 229 to 131 mV at ff_hot.
 Xn2_2n xn2_2 xn1_2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.464 as=0.464 pd=2.76 ps=2.76
-Xn2_2p xn2_2 xn1_2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.2 ad=0.928 as=0.928 pd=4.36 ps=4.36
+Xn2_2p xn2_2 xn1_2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=1 ad=0.464 as=0.464 pd=2.76 ps=2.76
 * last stage: pull-down 2.0 um to NFOOT (1.0 um a finger: Ron*C of the gate net well under 0.3 ns),
 * pull-up 4.0 um/0.2 from VDD (2.0 um a finger)
 Xn3_2n NG2 xn2_2 NFOOT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=1.16 as=1.16 pd=5.16 ps=5.16
@@ -199,8 +205,10 @@ Xnn3p3 xn0_3 pgoff3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.4872 as=0.
 Xn1_3n xn1_3 xn0_3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2
 Xn1_3p xn1_3 xn0_3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.4872 as=0.4872 pd=2.84 ps=2.84
 * penultimate: drives the last stage (6.0 um of gate), about a quarter of it
+* Its pfet is long (L 1 um, half width) to slow NG's fall (fingers off), whose current flows
+* through NFOOT and Mdn1: at 24 mA the func bench's NFOOT bounce fell from 229 to 131 mV at ff_hot.
 Xn2_3n xn2_3 xn1_3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.464 as=0.464 pd=2.76 ps=2.76
-Xn2_3p xn2_3 xn1_3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.2 ad=0.928 as=0.928 pd=4.36 ps=4.36
+Xn2_3p xn2_3 xn1_3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=1 ad=0.464 as=0.464 pd=2.76 ps=2.76
 * last stage: pull-down 2.0 um to NFOOT (1.0 um a finger: Ron*C of the gate net well under 0.3 ns),
 * pull-up 4.0 um/0.2 from VDD (2.0 um a finger)
 Xn3_3n NG3 xn2_3 NFOOT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=1.16 as=1.16 pd=5.16 ps=5.16
@@ -244,8 +252,10 @@ Xnn4p3 xn0_4 pgoff4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.4872 as=0.
 Xn1_4n xn1_4 xn0_4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2
 Xn1_4p xn1_4 xn0_4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.4872 as=0.4872 pd=2.84 ps=2.84
 * penultimate: drives the last stage (18.0 um of gate), about a quarter of it
+* Its pfet is long (L 1 um, half width) to slow NG's fall (fingers off), whose current flows
+* through NFOOT and Mdn1: at 24 mA the func bench's NFOOT bounce fell from 229 to 131 mV at ff_hot.
 Xn2_4n xn2_4 xn1_4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=1.392 as=1.392 pd=5.96 ps=5.96
-Xn2_4p xn2_4 xn1_4 VDD VDD sky130_fd_pr__pfet_01v8 w=4.8 l=0.2 ad=2.784 as=2.784 pd=10.76 ps=10.76
+Xn2_4p xn2_4 xn1_4 VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=1 ad=1.392 as=1.392 pd=5.96 ps=5.96
 * last stage: pull-down 6.0 um to NFOOT (1.0 um a finger: Ron*C of the gate net well under 0.3 ns),
 * pull-up 12.0 um/0.2 from VDD (2.0 um a finger)
 Xn3_4n NG4 xn2_4 NFOOT VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=3.48 as=3.48 pd=13.16 ps=13.16

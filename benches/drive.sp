@@ -1,0 +1,52 @@
+* drive: sink and source current of the Laidra pad at one drive code (deck parameter code, in mA:
+* 2, 4, 8, 12 or 24; default 2). VDD ramps from 0 in 1 us through 1 Ohm; OE and the code pins
+* follow the supply through 1 kOhm (the core's drivers and ties); A is low, then high at tsw.
+* A bench source holds the pad at 0.1 * VDD while the cell sinks, then at 0.9 * VDD while it
+* sources (it follows the supply ramp, so the pad diodes never conduct). Each current is the mean
+* over 100 ns after the cell's ready time: NDF charges through MR1 for microseconds (about 4 us at
+* tt, 5 us at ss), and the predriver holds every finger off until NDF is high and PDF low. The
+* deck prints NDF and PDF just before the sink window and the times they became ready
+* (ready_n_s: NDF last crosses VDD - 0.2 V; ready_p_s: PDF last crosses 0.2 V).
+.include ../ip/laidra_pad.spice
+.param code=2
+* code -> DS2 DS1 DS0: 2 -> 000, 4 -> 001, 8 -> 010, 12 -> 011, 24 -> 100
+.param ds0 = {(code == 4 || code == 12) ? 1 : 0}
+.param ds1 = {(code == 8 || code == 12) ? 1 : 0}
+.param ds2 = {(code == 24) ? 1 : 0}
+* tsw: A rises and the pad moves to 0.9 VDD; the sink window ends 10 ns before it (the .control
+* block's times follow tsw = 12 us)
+.param tsw=12u
+XDUT PAD A OE DS0 DS1 DS2 VDD 0 laidra_pad
+* supply: 1 us ramp through 1 Ohm
+Vsup sup 0 pwl(0 0 1u {vdd})
+Rsup sup VDD 1
+* OE and the code pins through 1 kOhm from levels that follow the supply ramp
+Roe sup OE 1k
+Eds0 ds0s 0 sup 0 {ds0}
+Eds1 ds1s 0 sup 0 {ds1}
+Eds2 ds2s 0 sup 0 {ds2}
+Rds0 ds0s DS0 1k
+Rds1 ds1s DS1 1k
+Rds2 ds2s DS2 1k
+* A: low, then high at tsw (0.5 ns edge), through 1 kOhm
+Va as 0 pwl(0 0 {tsw} 0 {tsw+0.5n} {vdd})
+Ra as A 1k
+* the pad: 0.1 VDD (following the ramp), then 0.9 VDD from tsw (10 ns edge)
+Vpad PAD 0 pwl(0 0 1u {0.1*vdd} {tsw} {0.1*vdd} {tsw+10n} {0.9*vdd})
+.control
+set num_threads=1
+tran 5n 12.2u 0 50n
+let isink = -i(Vpad)
+let isrc = i(Vpad)
+let ndfm = v(xdut.ndf) - v(VDD)
+meas tran ndf_v find v(xdut.ndf) at=11.89u
+meas tran pdf_v find v(xdut.pdf) at=11.89u
+meas tran ready_n_s when ndfm=-0.2 cross=last
+meas tran ready_p_s when v(xdut.pdf)=0.2 cross=last
+meas tran sink_a avg isink from=11.89u to=11.99u
+meas tran source_a avg isrc from=12.1u to=12.2u
+let sink_ma = sink_a * 1e3
+let source_ma = source_a * 1e3
+print sink_ma source_ma
+.endc
+.end

@@ -1,0 +1,93 @@
+* func: the Laidra pad's main function on transistors, codes 2 and 24 mA side by side.
+* Stimulus from benches/func_stim.inc (written by `python3 -m laidra.func_pattern`): 16 bits of
+* PRBS-7 at 20 Mb/s from 40 us on, OE low for some bits with A at both levels, and an unjudged
+* 400 ns OE-low slot wherever OE falls after a driven bit. A and OE reach both cells through two
+* kit-transistor inverters in series (sense kept; inverter sizes as the kit's inv_1 then inv_2),
+* powered from the core's share of the supply. Supply: one 1 us ramp, through 1 Ohm to each cell and
+* to the core inverters. Each pad drives 10 pF and 10 kOhm to a VDD/2 source. The pattern starts
+* long after the ready time (about 4 us at tt, 5 us at ss; the post script checks NDF and PDF at
+* the start). Writes func.dat (time vpad_2 vpad_24 vdd vndf_2 vpdf_2) for `python3 -m laidra.post
+* func`, which prints the bit errors. The deck prints OE-to-pad and A-to-pad delays, the time OE
+* takes to turn a driven finger row off, and the NFOOT and PHEAD bounce over the pattern.
+.include ../ip/laidra_pad.spice
+.include func_stim.inc
+.csparam vdd_c = {vdd}
+
+* kit inverter: nfet 0.65/0.15, pfet 1.0/0.15 (inv_1 sizes) times m
+.subckt kinv in out vp vn m=1
+Xn out in vn vn sky130_fd_pr__nfet_01v8 w={0.65*m} l=0.15 ad={0.65*m*0.29} as={0.65*m*0.29}
++ pd={2*0.65*m+0.58} ps={2*0.65*m+0.58}
+Xp out in vp vp sky130_fd_pr__pfet_01v8 w={1.0*m} l=0.15 ad={1.0*m*0.29} as={1.0*m*0.29}
++ pd={2*1.0*m+0.58} ps={2*1.0*m+0.58}
+.ends kinv
+
+* supply: 1 us ramp, 1 Ohm to each cell and to the core inverters
+Vsup sup 0 pwl(0 0 1u {vdd})
+Rsup2 sup VDD2 1
+Rsup24 sup VDD24 1
+Rsupc sup VDDC 1
+* A and OE: two inverters each (inv_1 then inv_2), both cells on the second one's output
+XIa1 A_SRC a_m VDDC 0 kinv m=1
+XIa2 a_m A VDDC 0 kinv m=2
+XIo1 OE_SRC oe_m VDDC 0 kinv m=1
+XIo2 oe_m OE VDDC 0 kinv m=2
+* the code pins: 2 mA ties DS to VSS, 24 mA ties DS2 to VDD (through 1 kOhm)
+Rds0_2 DS0_2 0 1k
+Rds1_2 DS1_2 0 1k
+Rds2_2 DS2_2 0 1k
+Rds0_24 DS0_24 0 1k
+Rds1_24 DS1_24 0 1k
+Rds2_24 DS2_24 VDD24 1k
+XDUT2 PAD2 A OE DS0_2 DS1_2 DS2_2 VDD2 0 laidra_pad
+XDUT24 PAD24 A OE DS0_24 DS1_24 DS2_24 VDD24 0 laidra_pad
+* loads: 10 pF and 10 kOhm to a VDD/2 source (it follows the supply ramp)
+Vmid mid 0 pwl(0 0 1u {vdd/2})
+Cl2 PAD2 0 10p
+Rl2 PAD2 mid 10k
+Cl24 PAD24 0 10p
+Rl24 PAD24 mid 10k
+
+.control
+set num_threads=1
+tran 1n 41.62u 0 10n
+let half = vdd_c / 2
+let q1 = vdd_c / 4
+let q3 = 3 * vdd_c / 4
+let v90 = 0.9 * vdd_c
+let v10 = 0.1 * vdd_c
+* OE rises at 40.0 us with A = 1 (pad from VDD/2 to VDD); at 41.4 us with A = 0 (VDD/2 to VSS):
+* delay from OE at the cell to the pad halfway from VDD/2 to its rail
+meas tran oe_en_hi_2_s trig v(OE) val=$&half rise=1 td=39.9u targ v(PAD2) val=$&q3 rise=1 td=39.9u
+meas tran oe_en_hi_24_s trig v(OE) val=$&half rise=1 td=39.9u targ v(PAD24) val=$&q3 rise=1 td=39.9u
+meas tran oe_en_lo_2_s trig v(OE) val=$&half rise=1 td=41.3u targ v(PAD2) val=$&q1 fall=1 td=41.3u
+meas tran oe_en_lo_24_s trig v(OE) val=$&half rise=1 td=41.3u targ v(PAD24) val=$&q1 fall=1 td=41.3u
+* OE falls at 40.2 us from a driven 1 and at 40.95 us from a driven 0: delay from OE at the cell to
+* the driving gate net at VDD/2 (the finger row off), and to the pad leaving its rail by 10%
+meas tran oe_off_p_2_s trig v(OE) val=$&half fall=1 td=40.1u targ v(xdut2.pg0) val=$&half rise=1 td=40.1u
+meas tran oe_off_p_24_s trig v(OE) val=$&half fall=1 td=40.1u targ v(xdut24.pg4) val=$&half rise=1 td=40.1u
+meas tran oe_off_n_2_s trig v(OE) val=$&half fall=1 td=40.9u targ v(xdut2.ng0) val=$&half fall=1 td=40.9u
+meas tran oe_off_n_24_s trig v(OE) val=$&half fall=1 td=40.9u targ v(xdut24.ng4) val=$&half fall=1 td=40.9u
+meas tran oe_dis_hi_2_s trig v(OE) val=$&half fall=1 td=40.1u targ v(PAD2) val=$&v90 fall=1 td=40.1u
+meas tran oe_dis_lo_2_s trig v(OE) val=$&half fall=1 td=40.9u targ v(PAD2) val=$&v10 rise=1 td=40.9u
+* A rises at 41.45 us and falls at 41.5 us with OE = 1: A at the cell to the pad at VDD/2
+meas tran a_rise_2_s trig v(A) val=$&half rise=1 td=41.44u targ v(PAD2) val=$&half rise=1 td=41.44u
+meas tran a_fall_2_s trig v(A) val=$&half fall=1 td=41.49u targ v(PAD2) val=$&half fall=1 td=41.49u
+meas tran a_rise_24_s trig v(A) val=$&half rise=1 td=41.44u targ v(PAD24) val=$&half rise=1 td=41.44u
+meas tran a_fall_24_s trig v(A) val=$&half fall=1 td=41.49u targ v(PAD24) val=$&half fall=1 td=41.49u
+* NFOOT and PHEAD bounce over the pattern
+let phd2 = v(VDD2) - v(xdut2.phead)
+let phd24 = v(VDD24) - v(xdut24.phead)
+meas tran nfoot_2_v max v(xdut2.nfoot) from=39.9u to=41.62u
+meas tran nfoot_24_v max v(xdut24.nfoot) from=39.9u to=41.62u
+meas tran phead_2_v max phd2 from=39.9u to=41.62u
+meas tran phead_24_v max phd24 from=39.9u to=41.62u
+set wr_singlescale
+set wr_vecnames
+let vpad_2 = v(PAD2)
+let vpad_24 = v(PAD24)
+let vdd = v(sup)
+let vndf_2 = v(xdut2.ndf)
+let vpdf_2 = v(xdut2.pdf)
+wrdata func.dat vpad_2 vpad_24 vdd vndf_2 vpdf_2
+.endc
+.end
