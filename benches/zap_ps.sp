@@ -28,9 +28,24 @@ Vrg rg 0 0
 XREP rd rg 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=16 as=5.8 pd=41.6 ps=40.58
 .control
 set num_threads=1
+* the finger currents must be saved before the run, or only their last value is kept
+save all
+save @m.xdut.xncore.xnout.xm0.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xncore.xnout.xm1.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xncore.xnout.xm2.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xncore.xnout.xm3.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xncore.xnout.xm4.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xncore.xnout.xm5.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xncore.xnout.xm6.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xncore.xnout.xm7.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xncore.xnout.xm8.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xncore.xnout.xm9.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xncore.xnout.xm10.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xncore.xnout.xm11.msky130_fd_pr__nfet_01v8[id]
 dc Vrg 0 1.2 0.002
 meas dc vth_n when i(Vrd)=-13.333e-6
-tran 0.05n 300n uic
+* 1 us covers the discharge and the keeper's hold; 0.2 ns steps resolve the 2-10 ns HBM rise
+tran 0.2n 1000n uic
 set wr_singlescale
 set wr_vecnames
 let ipad = -i(Vmeter)

@@ -5,11 +5,15 @@
 * held at VSS. PS zap (VDD floats up): MC1 holds NDF under Mdn1's threshold for the hold time, so
 * NFOOT and every NG net float and are coupled up by the fingers' drain overlap.
 .subckt laidra_dfgn VDD VSS NDF NFOOT
-* MR1: two series segments of pfet 0.42/20 (the kit's models stop at L = 20.2 um: DR-9), gate VSS so
+* MR1: two series segments of pfet 0.5/20 (the kit's models stop at L = 20.2 um: DR-9; at W 0.42 um
+* and L 20 um the kit's pfet aborts the run at ss, BSIM4 "Pclm negative"), gate VSS so
 * that NDF reaches a full VDD. At a 3 V stress rail one segment passes about 1.9 uA, two in series
 * about half; against MC1 this holds NDF under 0.5 V for about 80 ns (40 ns budget, DR-3).
-XMR1a mr1_m VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMR1b NDF VSS mr1_m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Run: a 3 V rail stepped from rest in 5 ns holds NDF under the corner's finger threshold for
+* 164 ns (tt), 169 ns (ss, 0 C), 166 ns (ff, 70 C), 128 ns (ff, 0 C,
+* against the lower 70 C threshold).
+XMR1a mr1_m VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMR1b NDF VSS mr1_m VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * MC1: nfet MOS capacitor, gate NDF, source/drain/body VSS: 8 x 8 um, Cox about 550 fF; depleted in
 * the hold (about 0.25 Cox, 140 fF), inverted once NDF is high (ready time, printed by ramp).
 XMC1 VSS NDF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -7,6 +7,9 @@
 * MR2: series segments of nfet 1.0/20, gate VDD, body VSS. The nfet is about 4 times stronger per
 * square than the pfet, so four segments (L 80 um in all) against MR1's two. W 1.0 um: at ss and
 * 0 C the kit's nfet at W 0.42 um and L 20 um stops the run (BSIM4 "Pclm negative", bin 41).
+* Run: a 3 V rail (VSS stepped to -3 V from rest in 5 ns) holds Mdp1's source-gate voltage under
+* the corner's pfet finger threshold for 93 ns (tt), 92 ns (ss, 0 C), 97 ns (ff, 70 C), 73 ns (ff,
+* 0 C, against the lower 70 C threshold), against the 40 ns budget (DR-3).
 XMR2a PDF VDD mr2_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR2b mr2_1 VDD mr2_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR2c mr2_2 VDD mr2_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,0 +1,54 @@
+* zap_nd: ND-mode HBM stress on the Laidra pad at code 2 mA (DS = 000), A = OE = 0.
+* Negative 500 V HBM into PAD, VDD grounded (node 0), VSS floating (200 pF to VDD stands for the rest
+* of the chip). Start from rest: every node at 0 V (uic). Prints the corner's pfet threshold (a
+* replica finger, Vsg at 100 nA * W/L with Vsd = 0.1 V, printed positive); the post script
+* laidra.post zap_nd then prints ton_ns (least over the unused groups G1..G4), hold_p_ns, rail and pad
+* peaks and the HBM peak current from zap_nd.dat. Every voltage is written with the sign it has in
+* this mode: vrail = V(VDD) - V(VSS), vpad = V(VDD) - V(PAD), vsgN = V(VDD) - V(PGN) (positive when
+* the finger is pulled on), vpdf = V(VDD) - V(PDF) (Mdp1's source-gate voltage), vndf = V(NDF) - V(VSS).
+.include ../ip/laidra_pad.spice
+.include hbm.inc
+.param vhbm=-500 ain=0 oein=0
+XDUT PAD A OE DS0 DS1 DS2 0 VSS laidra_pad
+* rest of the chip between VDD and the floating VSS
+Cchip 0 VSS 200p
+* A, OE and the code pins tied to the floating VSS through the core's driver (about 1 kOhm) or the
+* chip's tie; a run case sets ain/oein to 1, tying them to VDD (logic 1) instead
+Ra A atie 1k
+Roe OE oetie 1k
+Eatie atie VSS 0 VSS {ain}
+Eoetie oetie VSS 0 VSS {oein}
+Rds0 DS0 VSS 1k
+Rds1 DS1 VSS 1k
+Rds2 DS2 VSS 1k
+* the stress: meter then HBM network, returned at VDD
+Vmeter PAD hbm_out 0
+XHBM hbm_out 0 hbm_js001 vhbm={vhbm}
+* replica finger for the constant-current threshold (W 58, L 0.15: Id = 100 nA * W/L = 38.7 uA),
+* source and body at VDD, drain 0.1 V below; Vrg sets the gate Vrg below VDD
+Vrd 0 rd 0.1
+Vrg 0 rg 0
+XREP rd rg 0 0 sky130_fd_pr__pfet_01v8 w=58 l=0.15 ad=46.4 as=16.82 pd=117.6 ps=116.58
+.control
+set num_threads=1
+save all
+dc Vrg 0 1.2 0.002
+meas dc vth_p when i(Vrd)=-38.667e-6
+* 1 us covers the discharge and the keeper's hold; 0.2 ns steps resolve the 2-10 ns HBM rise
+tran 0.2n 1000n uic
+set wr_singlescale
+set wr_vecnames
+* pad current out of the pad into the negative source (positive in this mode)
+let ipad = i(Vmeter)
+let vrail = -v(VSS)
+let vpad = -v(PAD)
+let vndf = v(xdut.ndf) - v(VSS)
+let vpdf = -v(xdut.pdf)
+let vsg0 = -v(xdut.pg0)
+let vsg1 = -v(xdut.pg1)
+let vsg2 = -v(xdut.pg2)
+let vsg3 = -v(xdut.pg3)
+let vsg4 = -v(xdut.pg4)
+wrdata zap_nd.dat ipad vrail vpad vndf vpdf vsg0 vsg1 vsg2 vsg3 vsg4
+.endc
+.end
