@@ -59,11 +59,11 @@ typ:
 	signoff sim $(CONFIG) codes drive zap_ps zap_nd ramp idle func --corner tt -j $(J) --out $(OUT)/typ
 
 zap:
-	signoff sim $(CONFIG) zap_$(shell echo $(MODE) | tr A-Z a-z) --corner $(LOCKED) --at code=$(CODE) -j 1 \
+	signoff sim $(CONFIG) zap_$(shell echo $(MODE) | tr A-Z a-z) --corner $(LOCKED) --at code=$(CODE) --samples 0 -j 1 \
 	  --out $(OUT)/zap/$(MODE)_$(CODE)_$(LOCKED)
 
 drive:
-	signoff sim $(CONFIG) drive --corner tt --at code=$(CODE) -j 1 --out $(OUT)/drive/$(CODE)
+	signoff sim $(CONFIG) drive --corner tt --at code=$(CODE) --samples 0 -j 1 --out $(OUT)/drive/$(CODE)
 
 tables:
 	$(PYTHON) -m laidra.tables $(OUT)/tables
@@ -76,7 +76,7 @@ cases:
 	@for c in "ain=1 oein=1" "ain=0 oein=1"; do \
 	  for b in zap_ps zap_nd; do \
 	    at=$$(echo $$c | tr ' ' ','); d=$(OUT)/cases/$$b-$$(echo $$c | tr ' =' '_-'); \
-	    signoff sim $(CONFIG) $$b --corner tt --at $$at -j 1 --out $$d || exit 1; \
+	    signoff sim $(CONFIG) $$b --corner tt --at $$at --samples 0 -j 1 --out $$d || exit 1; \
 	  done; \
 	done
 

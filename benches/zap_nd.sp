@@ -1,4 +1,4 @@
-* zap_nd: ND-mode HBM stress on the Laidra pad at code 2 mA (DS = 000), A = OE = 0.
+* zap_nd: ND-mode HBM stress on the Laidra pad at code 2 mA by default (deck parameter code), A = OE = 0.
 * Negative 500 V HBM into PAD, VDD grounded (node 0), VSS floating (200 pF to VDD stands for the rest
 * of the chip). Start from rest: every node at 0 V (uic). Prints the corner's pfet threshold (a
 * replica finger, Vsg at 100 nA * W/L with Vsd = 0.1 V, printed positive); the post script
@@ -8,7 +8,7 @@
 * the finger is pulled on), vpdf = V(VDD) - V(PDF) (Mdp1's source-gate voltage), vndf = V(NDF) - V(VSS).
 .include ../ip/laidra_pad.spice
 .include hbm.inc
-.param vhbm=-500 ain=0 oein=0
+.param vhbm=-500 ain=0 oein=0 code=2
 XDUT PAD A OE DS0 DS1 DS2 0 VSS laidra_pad
 * rest of the chip between VDD and the floating VSS
 Cchip 0 VSS 200p
@@ -18,9 +18,17 @@ Ra A atie 1k
 Roe OE oetie 1k
 Eatie atie VSS 0 VSS {ain}
 Eoetie oetie VSS 0 VSS {oein}
-Rds0 DS0 VSS 1k
-Rds1 DS1 VSS 1k
-Rds2 DS2 VSS 1k
+* the code pins (deck parameter code: 2, 4, 8, 12 or 24 mA -> DS2 DS1 DS0 = 000, 001, 010, 011, 100)
+* tied through 1 kOhm to the floating VSS for a 0 and to VDD for a 1
+.param ds0 = {(code == 4 || code == 12) ? 1 : 0}
+.param ds1 = {(code == 8 || code == 12) ? 1 : 0}
+.param ds2 = {(code == 24) ? 1 : 0}
+Eds0 ds0t VSS 0 VSS {ds0}
+Eds1 ds1t VSS 0 VSS {ds1}
+Eds2 ds2t VSS 0 VSS {ds2}
+Rds0 DS0 ds0t 1k
+Rds1 DS1 ds1t 1k
+Rds2 DS2 ds2t 1k
 * the stress: meter then HBM network, returned at VDD
 Vmeter PAD hbm_out 0
 XHBM hbm_out 0 hbm_js001 vhbm={vhbm}
