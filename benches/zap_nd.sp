@@ -32,16 +32,20 @@ Rds2 DS2 ds2t 1k
 * the stress: meter then HBM network, returned at VDD
 Vmeter PAD hbm_out 0
 XHBM hbm_out 0 hbm_js001 vhbm={vhbm}
-* replica finger for the constant-current threshold (W 58, L 0.15: Id = 100 nA * W/L = 38.7 uA),
+* replica finger for the constant-current threshold (W 86, L 0.18: Id = 100 nA * W/L = 47.8 uA),
 * source and body at VDD, drain 0.1 V below; Vrg sets the gate Vrg below VDD
 Vrd 0 rd 0.1
 Vrg 0 rg 0
-XREP rd rg 0 0 sky130_fd_pr__pfet_01v8 w=58 l=0.15 ad=46.4 as=16.82 pd=117.6 ps=116.58
+XREP rd rg 0 0 sky130_fd_pr__pfet_01v8 w=86 l=0.18 ad=68.8 as=24.94 pd=173.6 ps=172.58
+* 1 TOhm from every node to ground (a simulator option, about 3 pA a node at 3 V): from rest (uic)
+* the run stopped at 2 ps ("Timestep too small" at xpre.pgs0 or xpre.ngoff0) at some corners and
+* sizes (tt and ss_hot with the 86/0.18 pfet fingers); with it ton_ns at ss_cold moved by 2 ps.
+.option rshunt=1e12
 .control
 set num_threads=1
 save all
 dc Vrg 0 1.2 0.002
-meas dc vth_p when i(Vrd)=-38.667e-6
+meas dc vth_p when i(Vrd)=-47.778e-6
 * 1 us covers the discharge and the keeper's hold; 0.2 ns steps resolve the 2-10 ns HBM rise
 tran 0.2n 1000n uic
 set wr_singlescale
