@@ -77,8 +77,8 @@ sizes:
 cases:
 	@for c in "ain=1 oein=1" "ain=0 oein=1"; do \
 	  for b in zap_ps zap_nd; do \
-	    at=$$(echo $$c | tr ' ' ','); d=$(OUT)/cases/$$b-$$(echo $$c | tr ' =' '_-'); \
-	    signoff sim $(CONFIG) $$b --corner tt --at $$at --samples 0 -j 1 --out $$d || exit 1; \
+	    at=$$(for x in $$c; do printf -- '--at %s ' $$x; done); d=$(OUT)/cases/$$b-$$(echo $$c | tr ' =' '_-'); \
+	    signoff sim $(CONFIG) $$b --corner tt $$at --samples 0 -j 1 --out $$d || exit 1; \
 	  done; \
 	done
 
