@@ -173,14 +173,19 @@ def share_at_peak(ipad: Sequence[float], currents: Dict[str, Sequence[float]],
     return min(dens) / most
 
 
-def rise_time(t: Sequence[float], i: Sequence[float], lo: float = 0.1, hi: float = 0.9) -> float:
-    """10-90% rise time (s) of a pulse's leading edge, from its peak magnitude."""
+def _pulse(t: Sequence[float], i: Sequence[float]):
+    """Magnitudes of a pulse, the index of its peak and the peak; a pulse must have one."""
     _check_pair(t, i)
     a = [abs(x) for x in i]
     kp = max(range(len(a)), key=lambda j: a[j])
-    p = a[kp]
-    if not p > 0:
+    if not a[kp] > 0:
         raise MeasureError("no pulse")
+    return a, kp, a[kp]
+
+
+def rise_time(t: Sequence[float], i: Sequence[float], lo: float = 0.1, hi: float = 0.9) -> float:
+    """10-90% rise time (s) of a pulse's leading edge, from its peak magnitude."""
+    a, kp, p = _pulse(t, i)
     t_lo = t_hi = None
     for k in range(1, kp + 1):
         if t_lo is None and a[k - 1] < lo * p <= a[k]:
@@ -194,12 +199,7 @@ def rise_time(t: Sequence[float], i: Sequence[float], lo: float = 0.1, hi: float
 
 def decay_time(t: Sequence[float], i: Sequence[float]) -> float:
     """Decay time (s) of a pulse: from its peak to 36.8% of the peak, as JS-001 defines it."""
-    _check_pair(t, i)
-    a = [abs(x) for x in i]
-    kp = max(range(len(a)), key=lambda j: a[j])
-    p = a[kp]
-    if not p > 0:
-        raise MeasureError("no pulse")
+    a, kp, p = _pulse(t, i)
     level = p * math.exp(-1.0)
     for k in range(kp + 1, len(a)):
         if a[k - 1] >= level > a[k]:

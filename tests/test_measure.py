@@ -146,3 +146,11 @@ def test_read_wrdata_known_answer(tmp_path):
     assert d["time"] == [0.0, 1e-9, 2e-9]
     assert d["vpad"] == [1.0, 1.5, 2.0]
     assert d["ipad"][2] == -4.0
+
+
+def test_rise_and_decay_refuse_a_flat_record():
+    t = [0.0, 1e-9, 2e-9]
+    with pytest.raises(m.MeasureError):
+        m.rise_time(t, [0.0, 0.0, 0.0])
+    with pytest.raises(m.MeasureError):
+        m.decay_time(t, [0.0, 0.0, 0.0])
