@@ -8,11 +8,9 @@
 * deck prints NDF and PDF just before the sink window and the times they became ready
 * (ready_n_s: NDF last crosses VDD - 0.2 V; ready_p_s: PDF last crosses 0.2 V).
 .include ../ip/laidra_pad.spice
+.include code_pins.inc
 .param code=2
 * code -> DS2 DS1 DS0: 2 -> 000, 4 -> 001, 8 -> 010, 12 -> 011, 24 -> 100
-.param ds0 = {(code == 4 || code == 12) ? 1 : 0}
-.param ds1 = {(code == 8 || code == 12) ? 1 : 0}
-.param ds2 = {(code == 24) ? 1 : 0}
 * tsw: A rises and the pad moves to 0.9 VDD; the sink window ends 10 ns before it (the .control
 * block's times follow tsw = 12 us)
 .param tsw=12u
@@ -22,12 +20,7 @@ Vsup sup 0 pwl(0 0 1u {vdd})
 Rsup sup VDD 1
 * OE and the code pins through 1 kOhm from levels that follow the supply ramp
 Roe sup OE 1k
-Eds0 ds0s 0 sup 0 {ds0}
-Eds1 ds1s 0 sup 0 {ds1}
-Eds2 ds2s 0 sup 0 {ds2}
-Rds0 ds0s DS0 1k
-Rds1 ds1s DS1 1k
-Rds2 ds2s DS2 1k
+XCODE 0 sup DS0 DS1 DS2 code_pins code={code}
 * A: low, then high at tsw (0.5 ns edge), through 1 kOhm
 Va as 0 pwl(0 0 {tsw} 0 {tsw+0.5n} {vdd})
 Ra as A 1k

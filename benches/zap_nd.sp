@@ -8,6 +8,7 @@
 * the finger is pulled on), vpdf = V(VDD) - V(PDF) (Mdp1's source-gate voltage), vndf = V(NDF) - V(VSS).
 .include ../ip/laidra_pad.spice
 .include hbm.inc
+.include code_pins.inc
 .param vhbm=-500 ain=0 oein=0 code=2
 XDUT PAD A OE DS0 DS1 DS2 0 VSS laidra_pad
 * rest of the chip between VDD and the floating VSS
@@ -20,15 +21,7 @@ Eatie atie VSS 0 VSS {ain}
 Eoetie oetie VSS 0 VSS {oein}
 * the code pins (deck parameter code: 2, 4, 8, 12 or 24 mA -> DS2 DS1 DS0 = 000, 001, 010, 011, 100)
 * tied through 1 kOhm to the floating VSS for a 0 and to VDD for a 1
-.param ds0 = {(code == 4 || code == 12) ? 1 : 0}
-.param ds1 = {(code == 8 || code == 12) ? 1 : 0}
-.param ds2 = {(code == 24) ? 1 : 0}
-Eds0 ds0t VSS 0 VSS {ds0}
-Eds1 ds1t VSS 0 VSS {ds1}
-Eds2 ds2t VSS 0 VSS {ds2}
-Rds0 DS0 ds0t 1k
-Rds1 DS1 ds1t 1k
-Rds2 DS2 ds2t 1k
+XCODE VSS 0 DS0 DS1 DS2 code_pins code={code}
 * the stress: meter then HBM network, returned at VDD
 Vmeter PAD hbm_out 0
 XHBM hbm_out 0 hbm_js001 vhbm={vhbm}

@@ -6,6 +6,7 @@
 * peak current from zap_ps.dat.
 .include ../ip/laidra_pad.spice
 .include hbm.inc
+.include code_pins.inc
 .param vhbm=500 ain=0 oein=0 code=2
 XDUT PAD A OE DS0 DS1 DS2 VDD 0 laidra_pad
 * rest of the chip between the floating rail and VSS
@@ -18,15 +19,7 @@ Eatie atie 0 VDD 0 {ain}
 Eoetie oetie 0 VDD 0 {oein}
 * the code pins (deck parameter code: 2, 4, 8, 12 or 24 mA -> DS2 DS1 DS0 = 000, 001, 010, 011, 100)
 * tied through 1 kOhm to VSS for a 0 and to the floating VDD for a 1
-.param ds0 = {(code == 4 || code == 12) ? 1 : 0}
-.param ds1 = {(code == 8 || code == 12) ? 1 : 0}
-.param ds2 = {(code == 24) ? 1 : 0}
-Eds0 ds0t 0 VDD 0 {ds0}
-Eds1 ds1t 0 VDD 0 {ds1}
-Eds2 ds2t 0 VDD 0 {ds2}
-Rds0 DS0 ds0t 1k
-Rds1 DS1 ds1t 1k
-Rds2 DS2 ds2t 1k
+XCODE 0 VDD DS0 DS1 DS2 code_pins code={code}
 * the stress: meter then HBM network
 Vmeter PAD hbm_out 0
 XHBM hbm_out 0 hbm_js001 vhbm={vhbm}
