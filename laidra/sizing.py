@@ -4,7 +4,7 @@
   finger widths       against 2.42 mA (10% over the 2.2 mA rows) at ss_hot, |Vds| = 0.1 VDD
   pre-driver taper    stages from the fan-out-of-4 delay table, last stage to the finger gates
   MR1/MC1, MR2/MC2    against a 40 ns hold at the highest stress rail (3 V budget), every corner
-  bleeders            against a 200-300 ns time constant on each gate net
+  bleeders            against each gate net's time constant (130 ns NG, 100 ns PG)
   clamp               against a 3 V rail at the 0.33 A HBM peak, every corner
 and then reads every transistor in ip/*.spice and checks its size against the kit's model bins.
 Any size outside them (W >= 0.42 um, 0.15 <= L <= 20 um; narrow devices over L 15 um, since both
@@ -38,12 +38,16 @@ DRIVE_MA = 2.2 * 1.1          # sink/source rows plus 10%
 HOLD_NS = 40.0                # keepers' hold at the highest rail (plan)
 RAIL_V = 3.0                  # stress rail budget (plan, DR-3)
 HBM_PEAK_A = 0.33             # 500 V / 1.5 kOhm
-TAU_BLEED_NS = (200.0, 300.0)
+# Bleeder time constants of the gate nets: shorter than the plan's 200-300 ns, since 250 ns on an
+# NG net would take about 2 mm of poly a finger, whose own capacitance cuts the coupling, and a PG
+# net that lags the supply ramp by more than about 0.3 V turns the pfet fingers on (design notes)
+TAU_BLEED_NS = {"NG": 130.0, "PG": 100.0}
 COX_FF_PER_UM2 = 8.4          # 3.45e-11 F/m over the 4.1 nm gate oxide
 DEPLETED = 0.25               # MOS capacitor held in depletion over the hold: about 0.25 Cox
 RSHEET_OHM_PER_UM = 1112.41   # res_high_po_0p35 body, per um of length (kit model)
-GATE_FF_PER_FINGER_N = 60.0   # finger gate, predriver junctions, bus, bleeder parasitic
-GATE_FF_PER_FINGER_P = 250.0  # pfet finger gate with its coupling capacitor
+# Gate net of one finger held off: coupling capacitor (NG: 6 x 6 um MIM to the pad, about 77 fF;
+# PG: 10 x 10 um MIM to VSS, about 206 fF), overlaps, junctions and bus; an off channel adds little
+GATE_FF_PER_FINGER = {"NG": 100.0, "PG": 220.0}
 
 
 class SizeError(ValueError):
@@ -119,7 +123,7 @@ def first_cut(tdir: Path) -> List[str]:
     fo4 = (dl["tphl_ps"][0] + dl["tplh_ps"][0]) / 2
     for side, last_um, first_um in (("NG", 3.0 * 6, 0.84 * 3), ("PG", 7.0 * 6, 0.84 * 3)):
         stages = max(1, round(math.log(last_um / first_um) / math.log(4)))
-        out.append(f"{side} taper for the 6-finger group: {stages} stages of fan-out "
+        out.append(f"{side} taper for the 6-finger group: {stages} stage(s) of fan-out "
                    f"{(last_um / first_um) ** (1 / stages):.1f} ({fo4:.0f} ps a fan-out-of-4 "
                    f"stage at tt): about {stages * fo4 / 1000:.2f} ns")
     # keepers: the largest MR current at the 3 V rail over the corners sets the capacitor
@@ -129,19 +133,21 @@ def first_cut(tdir: Path) -> List[str]:
         worst_p = max(worst_p, _interp(m["rail"], m["p_mr_ua"], RAIL_V))
         worst_n = max(worst_n, _interp(m["rail"], m["n_mr_ua"], RAIL_V))
     vth = 0.5  # the keeper stays off while its gate is under about 0.5 V
-    for name, i_ua, seg, cap in (("MR1 (pfet 0.5/20)", worst_p, 2, "MC1"),
-                                 ("MR2 (nfet 1.0/20)", worst_n, 4, "MC2")):
-        c_ff = HOLD_NS * 1e-9 * i_ua / seg * 1e-6 / vth * 1e15
-        area = c_ff / (DEPLETED * COX_FF_PER_UM2)
-        out.append(f"{name}: {i_ua:.2f} uA a segment at a {RAIL_V:.0f} V rail (worst corner); "
-                   f"{seg} segments -> {cap} >= {c_ff:.0f} fF held in depletion, "
-                   f"{area:.0f} um2 of gate ({math.sqrt(area):.1f} um square) for {HOLD_NS:.0f} ns")
-    tau = sum(TAU_BLEED_NS) / 2 * 1e-9
-    for side, cf in (("NG", GATE_FF_PER_FINGER_N), ("PG", GATE_FF_PER_FINGER_P)):
+    # the keeper's own gate (Mdn1 30/0.15 um, Mdp1 200/0.15 um) is part of the held capacitance
+    for name, i_ua, cap, keeper_um in (("MR1 (2 x pfet 0.5/20)", worst_p, "MC1", 30.0),
+                                       ("MR2 (4 x nfet 1.0/20)", worst_n, "MC2", 200.0)):
+        c_ff = HOLD_NS * 1e-9 * i_ua * 1e-6 / vth * 1e15
+        keeper_ff = keeper_um * 0.15 * COX_FF_PER_UM2
+        area = max(0.0, c_ff - keeper_ff) / (DEPLETED * COX_FF_PER_UM2)
+        out.append(f"{name}: {i_ua:.2f} uA through the chain at a {RAIL_V:.0f} V rail (worst "
+                   f"corner) -> {c_ff:.0f} fF on the keeper's gate for {HOLD_NS:.0f} ns; less the "
+                   f"keeper's own {keeper_ff:.0f} fF, {cap} >= {area:.0f} um2 of gate held in "
+                   f"depletion ({math.sqrt(area):.1f} um square)")
+    for side in ("NG", "PG"):
+        cf, tau = GATE_FF_PER_FINGER[side], TAU_BLEED_NS[side] * 1e-9
         r = tau / (cf * 1e-15)
-        out.append(f"{side} bleeder: {r / 1e6:.2f} MOhm a finger ({cf:.0f} fF a finger, "
-                   f"{tau * 1e9:.0f} ns), res_high_po_0p35 L {r / RSHEET_OHM_PER_UM:.0f} um "
-                   "divided by the group's finger count")
+        out.append(f"{side} bleeder, one a finger: {r / 1e6:.2f} MOhm ({cf:.0f} fF a finger, "
+                   f"{tau * 1e9:.0f} ns), res_high_po_0p35 L {r / RSHEET_OHM_PER_UM:.0f} um")
     worst = min(_interp(tables.load(tdir, c, "mos_r")["rail"],
                         tables.load(tdir, c, "mos_r")["clamp_ma_per_um"], RAIL_V) for c in names)
     out.append(f"clamp nfet W >= {HBM_PEAK_A * 1e3 / worst:.0f} um at L 0.5 ({worst * 1e3:.0f} "

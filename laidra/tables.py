@@ -4,9 +4,9 @@
 signoff/laidra.limits.toml (or the one named), into OUTDIR (default build/tables):
   CORNER.gmid_n.csv, CORNER.gmid_p.csv  L = 0.15 um, |Vds| = vdd/2: vgs, id_per_um, gm_over_id
   CORNER.drive.csv                      |Vgs| = vdd, |Vds| = 0.1 vdd, L = 0.15: n_ma_per_um, p_ma_per_um
-  CORNER.mos_r.csv                      the long-channel MOS resistors (pfet 0.5/20 um as in MR1,
-                                        nfet 1.0/20 um as in MR2) with |Vgs| = |Vds| = rail: their
-                                        current against the stress rail
+  CORNER.mos_r.csv                      the long-channel MOS resistor chains as drawn (MR1: two pfet
+                                        segments 0.5/20 um; MR2: four nfet segments 1.0/20 um), gate
+                                        and chain across the stress rail: their current against it
   CORNER.clamp.csv                      nfet L = 0.5 um, Vgs = Vds = rail: id_per_um
   CORNER.delay.csv                      fan-out-of-4 inverter delay (tapered pre-driver stages)
 Nothing here is committed: every number is remade from the kit's models on demand.
@@ -66,14 +66,20 @@ vgdn gdn 0 {vdd}
 vdrp drp 0 {-0.1 * vdd}
 xdrp drp gdp 0 0 sky130_fd_pr__pfet_01v8 w=10 l=0.15
 vgdp gdp 0 {-vdd}
-* long-channel MOS resistors (MR1's pfet 0.5/20 and MR2's nfet 1.0/20 segments) biased as in a stress
+* long-channel MOS resistors, MR1 (2 x pfet 0.5/20) and MR2 (4 x nfet 1.0/20) as series chains biased as in a stress
 * (both devices at 0.42/20 stop the run at ss: BSIM4 "Pclm negative")
 * (|Vgs| = |Vds| = rail), and the clamp device (Vgs = Vds = rail)
 vr r 0 0
-xmrp mrpd 0 r r sky130_fd_pr__pfet_01v8 w=0.5 l=20
+* MR1 as drawn: two pfet segments from the rail, gate at VSS
+xmrp1 mrp_m 0 r r sky130_fd_pr__pfet_01v8 w=0.5 l=20
+xmrp2 mrpd 0 mrp_m r sky130_fd_pr__pfet_01v8 w=0.5 l=20
 vmrp mrpd 0 0
-xmrn mrnd r 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20
-vmrn r mrnd 0
+* MR2 as drawn: four nfet segments, gate at the rail (VDD above the floating VSS in an ND zap)
+xmrn1 r r mrn_1 0 sky130_fd_pr__nfet_01v8 w=1 l=20
+xmrn2 mrn_1 r mrn_2 0 sky130_fd_pr__nfet_01v8 w=1 l=20
+xmrn3 mrn_2 r mrn_3 0 sky130_fd_pr__nfet_01v8 w=1 l=20
+xmrn4 mrn_3 r mrnd 0 sky130_fd_pr__nfet_01v8 w=1 l=20
+vmrn mrnd 0 0
 xcl r r 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5
 * fan-out-of-4 inverter: 1 um / 2 um input stage driving four copies
 vsup sup 0 {vdd}

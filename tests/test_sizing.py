@@ -60,19 +60,22 @@ def test_first_cut_known_answers(tmp_path, monkeypatch):
         # 0.121 mA/um nfet and 0.0484 mA/um pfet at ss_hot: 20.0 um and 50.0 um
         _write(tmp_path / f"{c}.drive.csv", ["vdd", "n_ma_per_um", "p_ma_per_um"],
                [[1.62, 0.121, 0.0484]])
-        # MR current 2 uA (pfet) and 8 uA (nfet) at 3 V; clamp 0.33 mA/um -> 1000 um
+        # chain currents 1 uA (MR1) and 4 uA (MR2) at 3 V; clamp 0.33 mA/um -> 1000 um
         _write(tmp_path / f"{c}.mos_r.csv", ["rail", "p_mr_ua", "n_mr_ua", "clamp_ma_per_um"],
-               [[2.0, 1.0, 4.0, 0.2], [4.0, 3.0, 12.0, 0.46]])
+               [[2.0, 0.5, 2.0, 0.2], [4.0, 1.5, 6.0, 0.46]])
         _write(tmp_path / f"{c}.delay.csv", ["tphl_ps", "tplh_ps"], [[30, 50]])
     lines = sizing.first_cut(tmp_path)
     text = "\n".join(lines)
     assert "nfet finger W >= 20.0 um" in text
     assert "pfet finger W >= 50.0 um" in text
     assert "clamp nfet W >= 1000 um" in text
-    # MC1: 40 ns * 2 uA / 2 segments / 0.5 V = 80 fF
-    assert "MC1 >= 80 fF" in text
-    # MC2: 40 ns * 8 uA / 4 segments / 0.5 V = 160 fF
-    assert "MC2 >= 160 fF" in text
+    # MC1: 40 ns * 1 uA / 0.5 V = 80 fF, less Mdn1's 37.8 fF: 42.2 fF / 2.1 fF/um2 = 20 um2
+    assert "80 fF on the keeper's gate" in text and "MC1 >= 20 um2" in text
+    # MC2: 40 ns * 4 uA / 0.5 V = 320 fF, less Mdp1's 252 fF: 68 fF / 2.1 fF/um2 = 32 um2
+    assert "320 fF on the keeper's gate" in text and "MC2 >= 32 um2" in text
+    # NG bleeder: 130 ns / 100 fF = 1.30 MOhm; PG: 100 ns / 220 fF = 0.45 MOhm
+    assert "NG bleeder, one a finger: 1.30 MOhm" in text
+    assert "PG bleeder, one a finger: 0.45 MOhm" in text
 
 
 def test_first_cut_without_tables_fails(tmp_path):

@@ -17,6 +17,14 @@ Departures from the plan are listed at the end with their reasons.
    Cause: the meter's current of a pfet drain flows into the meter. Fix: sign corrected; the
    sizing test checks MC1 and MC2 from known table values.
 
+2a. **`make sizes` asks more of MC2 than is drawn.** Measured as drawn (four nfet segments in
+   series), MR2 passes 6.8 uA at a 3 V rail; with a 0.5 V margin on the keeper's gate and Mdp1's own
+   252 fF counted, the first cut asks 139 um2 of MC2, against the drawn 8 x 8 um. The runs decide:
+   at a steady 3 V rail PDF holds Mdp1 off for 90-135 ns over the corners (plain ngspice), and in
+   the 1 us ND zap (rail at most 2.13 V) it never releases. The first cut's 0.5 V margin is below
+   the pfet threshold the zap benches find (0.71-0.94 V), which is the likely reason; MC2 stays as
+   drawn.
+
 ## Output stage and keepers
 
 3. **PS on-time 0 ns at tt in the first cut.** The unused NMOS gates reached only about 0.57 V
