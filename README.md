@@ -37,23 +37,23 @@ signoff/laidra.toml` (SIGNOFF OPEN: what it refuses or lacks is in `signoff/pend
 whole run refuses them, see the pending list). Corners: tt 1.8 V 27 C; ss_cold 1.62 V 0 C; ss_hot
 1.62 V 70 C; ff_cold 1.98 V 0 C; ff_hot 1.98 V 70 C. Worst corner in brackets.
 
-| row | limit | tt | worst over the five corners | run |
-|---|---|---|---|---|
-| ps_ton (PS zap, code 2 mA, least unused NMOS gate on-time) | >= 25 ns | 110.5 ns | 106.2 ns (ff_hot) | stand-in |
-| ps_share (least/most NMOS finger current per um at the peak) | >= 0.6 | 0.903 | 0.885 (ss_cold) | stand-in |
-| nd_ton (ND zap, code 2 mA, least unused PMOS gate on-time) | >= 25 ns | 44.9 ns | 32.3 ns (ff_cold) | stand-in |
-| sink (code 2 mA, pad at 10% of VDD) | >= 2.2 mA | 4.15 mA | 2.76 mA (ss_hot) | CI |
-| source (code 2 mA, pad at 90% of VDD) | >= 2.2 mA | 3.53 mA | 2.46 mA (ss_cold) | CI |
-| ramp_clamp (clamp peak in the 1 us supply ramp) | <= 1 mA | 8.5 nA | 73 nA (ff_hot) | stand-in |
-| ramp_glitch (pad glitch in the ramp, 10 pF and 1 MOhm) | <= 180 mV | 129 mV | 145 mV (ff_hot) | stand-in |
-| idd (static current, tristate, pad at VSS) | <= 150 nA (tt) | 0.61 nA | - | CI |
-| codes_typ (least measured/rated current over ten cases) | >= 1.1 (tt) | 1.446 (source, 24 mA) | - | CI |
-| func (bit errors, PRBS-7 at 20 Mb/s with OE low bits) | 0 | 0 | 0 (all five) | CI |
-| ps_ton_mismatch (stretch: mean - 3 sigma, 30 samples) | >= 20 ns | 108.8 ns | - | CI |
-| idd_ff_hot (stretch) | <= 1 uA | - | 60.9 nA (ff_hot) | CI |
-| ps_rail, nd_rail (project rows: stress rail over the whole 1 us) | <= 3 V | 1.98 V, 2.07 V | 2.04 V (ss_hot), 2.13 V (ss_cold) | stand-in |
-| model_ton | <= 15% | not built | | |
-| logic and flow rows | | not built | | |
+| row | limit | tt | worst over the five corners | run | view |
+|---|---|---|---|---|---|
+| ps_ton (PS zap, code 2 mA, least unused NMOS gate on-time) | >= 25 ns | 110.5 ns | 106.2 ns (ff_hot) | stand-in | schematic |
+| ps_share (least/most NMOS finger current per um at the peak) | >= 0.6 | 0.903 | 0.885 (ss_cold) | stand-in | schematic |
+| nd_ton (ND zap, code 2 mA, least unused PMOS gate on-time) | >= 25 ns | 44.9 ns | 32.3 ns (ff_cold) | stand-in | schematic |
+| sink (code 2 mA, pad at 10% of VDD) | >= 2.2 mA | 4.15 mA | 2.76 mA (ss_hot) | CI | schematic |
+| source (code 2 mA, pad at 90% of VDD) | >= 2.2 mA | 3.53 mA | 2.46 mA (ss_cold) | CI | schematic |
+| ramp_clamp (clamp peak in the 1 us supply ramp) | <= 1 mA | 8.5 nA | 73 nA (ff_hot) | stand-in | schematic |
+| ramp_glitch (pad glitch in the ramp, 10 pF and 1 MOhm) | <= 180 mV | 129 mV | 145 mV (ff_hot) | stand-in | schematic |
+| idd (static current, tristate, pad at VSS) | <= 150 nA (tt) | 0.61 nA | - | CI | schematic |
+| codes_typ (least measured/rated current over ten cases) | >= 1.1 (tt) | 1.446 (source, 24 mA) | - | CI | schematic |
+| func (bit errors, PRBS-7 at 20 Mb/s with OE low bits) | 0 | 0 | 0 (all five) | CI | schematic |
+| ps_ton_mismatch (stretch: mean - 3 sigma, 30 samples) | >= 20 ns | 108.8 ns | - | CI | schematic |
+| idd_ff_hot (stretch) | <= 1 uA | - | 60.9 nA (ff_hot) | CI | schematic |
+| ps_rail, nd_rail (project rows: stress rail over the whole 1 us) | <= 3 V | 1.98 V, 2.07 V | 2.04 V (ss_hot), 2.13 V (ss_cold) | stand-in | schematic |
+| model_ton | <= 15% | not built | | | |
+| logic and flow rows | | not built | | | |
 
 Printed beside the rows (same runs, tt): HBM peak 0.310 A in the PS zap; pad peak 2.65 V (PS) and
 3.40 V (ND); the keepers NDF and PDF stay off for the whole 1 us of each zap; ready times after the

@@ -2,7 +2,9 @@
 
 Each design failure met while building the cell, with its cause and its fix. Figures are from the
 schematic (`signoff sim signoff/laidra.toml BENCH --corner CORNER`) unless a line says otherwise.
-Departures from the plan are listed at the end with their reasons.
+Sweep points and figures with a part removed come from scratch copies of the blocks run through the
+named bench; those copies are not kept. Departures from the plan are listed at the end with their
+reasons.
 
 ## Kit and tools
 
@@ -20,7 +22,7 @@ Departures from the plan are listed at the end with their reasons.
 2a. **`make sizes` asks more of MC2 than is drawn.** Measured as drawn (four nfet segments in
    series), MR2 passes 6.8 uA at a 3 V rail; with a 0.5 V margin on the keeper's gate and Mdp1's own
    252 fF counted, the first cut asks 139 um2 of MC2, against the drawn 8 x 8 um. The runs decide:
-   at a steady 3 V rail PDF holds Mdp1 off for 90-135 ns over the corners (plain ngspice), and in
+   at a steady 3 V rail PDF holds Mdp1 off for 90-135 ns over the corners (a one-off plain-ngspice keeper deck with VSS stepped to -3 V, not kept in the repository), and in
    the 1 us ND zap (rail at most 2.13 V) it never releases. The first cut's 0.5 V margin is below
    the pfet threshold the zap benches find (0.71-0.94 V), which is the likely reason; MC2 stays as
    drawn.

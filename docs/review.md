@@ -10,7 +10,7 @@ not met everywhere: the miss is in `signoff/pending`), **not built** (the part d
 |---|---|---|---|
 | DR-1 | Power-up ramp at ff_hot: keepers off, gates float, the pfet fingers leak into the pad | `ramp` at all five corners, run until both keepers are on; rows ramp_clamp, ramp_glitch; poly bleeders on every gate net | met on the schematic at all five corners (stand-in): glitch 129 mV at tt, 145 mV at ff_hot; clamp peak at most 73 nA; every PG net lags the ramp by at most 0.25 V, at least 0.5 V short of threshold. The rows themselves are refused by `signoff run` (deck without {vdd}; pending, 'tool:') |
 | DR-2 | A MOS resistor's hold and release differ by 60-250 times | `ramp` prints ready_n_us and ready_p_us at every corner; drive, codes, idle and func start after the ready time and check the keepers first (func's post refuses a cell not ready at the pattern's start) | met: ready_n_us 3.07 and ready_p_us 1.53 at tt, at most 3.45 and 1.76 (ss_hot); drive, codes, idle and func measure after 11 us or later, and each prints NDF and PDF first |
-| DR-3 | The shortest hold is at the highest stress rail; rail <= 3 V | `zap_ps` and `zap_nd` print rail_peak_v, pad_peak_v, ipk_a, hold_n_ns / hold_p_ns over a 1 us run; rows ps_ton, nd_ton at all five corners | met on the schematic at all five corners (stand-in): rail peak at most 2.04 V (PS) and 2.13 V (ND) over the whole microsecond; NDF and PDF stay under threshold for the whole run; a 3 V rail held steady gives holds of 90-135 ns (PDF) and 128-169 ns (NDF), plain ngspice, against the 40 ns budget |
+| DR-3 | The shortest hold is at the highest stress rail; rail <= 3 V | `zap_ps` and `zap_nd` print rail_peak_v, pad_peak_v, ipk_a, hold_n_ns / hold_p_ns over a 1 us run; rows ps_ton, nd_ton at all five corners | met on the schematic at all five corners (stand-in): rail peak at most 2.04 V (PS) and 2.13 V (ND) over the whole microsecond; NDF and PDF stay under threshold for the whole run; a 3 V rail held steady gives holds of 90-135 ns (PDF) and 128-169 ns (NDF) in one-off plain-ngspice keeper decks that are not kept in the repository, against the 40 ns budget |
 | DR-4 | ND zap: pfet overlap alone couples PG to 0.18 of the pad; a coupling capacitor lowers PG in the ramp | `zap_nd` and `ramp` at all corners; the sweep of the PMOS coupling capacitor and bleeder is in the design notes | met on the schematic: nd_ton 44.9 ns at tt, least 32.3 ns at ff_cold; the coupling capacitor goes from PG to VSS (design notes, departures) so that the ramp glitch stays at 145 mV or less; the junctions' ramp coupling is about 45 mV (measured by removing them in a copy) |
 | DR-5 | Share needs the groups' coupling matched within 3% | `zap_ps` share at every corner (and 30 mismatch samples at tt); `make cases`: both zaps with A = OE = 1 and with A = 0, OE = 1 | met on the schematic: share 0.903 at tt, least 0.885 at ss_cold; least 0.843 over the 30 fixed-seed mismatch samples at tt (CI, not a row); run cases below |
 | DR-6 | Finger widths for 2.2 mA at ss_hot | `drive` at every corner, `codes` at tt; `make sizes` prints the least widths from the device tables | met on the schematic at all five corners: sink at least 2.76 mA (ss_hot), source at least 2.46 mA (ss_cold); codes worst_ratio 1.446 at tt; nfet fingers 20/0.15 um, pfet fingers 86/0.18 um (design notes 12) |
