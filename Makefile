@@ -6,10 +6,8 @@
 #   make tables     device tables at every corner (build/tables)
 #   make sizes      first-cut sizes from the tables, and the model-bin check of every transistor
 #   make cases      the run cases of the zaps with A = OE = 1 and with A = 0, OE = 1 (DR-5)
-#   make standin    the rows of the unpowered benches (zap_ps, zap_nd, ramp) at every corner through
-#                   `signoff sim`, which `signoff run` refuses for now (see signoff/pending)
 #   make test       pytest, then `signoff run` on every configuration in signoff/, then the
-#                   stand-in, then the pending list
+#                   pending list
 # Every simulation goes through `signoff sim` (the project's sign-off command), one thread an
 # ngspice run, results under build/.
 
@@ -54,7 +52,7 @@ ifneq ($(filter zap,$(MAKECMDGOALS)),)
   endif
 endif
 
-.PHONY: typ zap drive tables sizes cases standin test clean
+.PHONY: typ zap drive tables sizes cases test clean
 
 typ:
 	$(PYTHON) -m laidra.tables --corner tt $(OUT)/tables
@@ -82,16 +80,12 @@ cases:
 	  done; \
 	done
 
-standin:
-	$(PYTHON) -m laidra.standin -j $(J)
-
 test:
 	$(PYTHON) -m pytest -q tests
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$c"; signoff run -j $(J) $$c; \
 	done
-	$(PYTHON) -m laidra.standin -j $(J)
 	@echo "---- signoff/pending ----"; cat signoff/pending
 
 clean:

@@ -19,7 +19,7 @@
 xdec  DS0 DS1 DS2 EN1 EN2 EN3 EN4 VDD VSS laidra_decode
 xpre  A OE EN1 EN2 EN3 EN4 NDF PDF NFOOT PHEAD NG0 NG1 NG2 NG3 NG4 PG0 PG1 PG2 PG3 PG4 VDD VSS
 +     laidra_predrv
-xncore PAD VSS VDD NDF NFOOT NG0 NG1 NG2 NG3 NG4 laidra_ncore
+xncore PAD VSS VDD NDF PDF NFOOT NG0 NG1 NG2 NG3 NG4 laidra_ncore
 xpout PAD VDD PG0 PG1 PG2 PG3 PG4 VSS laidra_pout
 xdfgp VDD VSS PDF PHEAD laidra_dfgp
 xclamp VDD VSS laidra_clamp
