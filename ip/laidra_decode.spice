@@ -1,13 +1,9 @@
-* laidra_decode: static CMOS decode of the drive code DS0..DS2 into the group enables.
-* EN1 = DS0|DS1|DS2, EN2 = DS1|DS2, EN3 = DS0&DS1 | DS2, EN4 = DS2 (no illegal code; DS = 4..7
-* all give 24 mA). The code pins are static, tied in the chip, so speed does not matter: every
-* device is small. pfets use L = 0.2 um: the kit's pfet_01v8 at L = 0.15 um leaks about 320 pA/um
-* at tt and 29 nA/um at ff_hot, at 0.2 um about 2 pA/um and 50 pA/um (leakage budget <= 5 nA, tt).
-* nfets 0.42/0.15 (the smallest bin), pfets 0.84/0.2 (series pairs and triples in the NORs: 1.26).
-* With DS tied to VSS (both stress modes) every EN resolves low as the floating rail rises.
+* laidra_decode: drive-code decode
+* EN1 = DS0|DS1|DS2, EN2 = DS1|DS2, EN3 = DS0&DS1 | DS2, EN4 = DS2; static pins, so small devices;
+* pfets at L 0.2 um for leakage (2 pA/um at tt against 320 pA/um at 0.15 um)
 
 .subckt laidra_decode DS0 DS1 DS2 EN1 EN2 EN3 EN4 VDD VSS
-* EN1 = not NOR3(DS0, DS1, DS2); three series pfets 1.26 um for a balanced trip point
+* EN1 = not NOR3(DS0, DS1, DS2); series pfets 1.26 um for a balanced trip point
 X1n0 n1b DS0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2
 X1n1 n1b DS1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2
 X1n2 n1b DS2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2
@@ -36,7 +32,7 @@ X3p0 EN3 n3a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.4872 as=0.4872 pd
 X3p1 EN3 ds2b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.4872 as=0.4872 pd=2.84 ps=2.84
 X4n EN4 ds2b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2
 X4p EN4 ds2b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.4872 as=0.4872 pd=2.84 ps=2.84
-* Estimated wire loads inside the decode (estimates): about 15 um of metal 1 a net.
+* estimated wire loads (estimates): about 15 um of metal 1 a net
 cw_n1b n1b VSS 0.6f
 cw_n2b n2b VSS 0.6f
 cw_n3a n3a VSS 0.6f

@@ -1,13 +1,5 @@
-* laidra_pad: 1.8 V output pad cell, top level (hand-written).
-* Ports: PAD A OE DS0 DS1 DS2 VDD VSS. A is the data, OE=1 drives, DS0..2 is the static drive code
-* (0,1,2,3 -> 2,4,8,12 mA; 4..7 -> 24 mA). Every NMOS body is VSS, every PMOS body VDD.
-* The top holds only instances and the estimated wire loads between blocks; the blocks are:
-*   laidra_decode  DS0..2 -> EN1..4 (static CMOS)
-*   laidra_predrv  break-before-make, tapered, per finger group; NG last stages to NFOOT, PG from PHEAD
-*   laidra_ncore   NMOS half: 12 nfet fingers (laidra_nout) + dynamic-floating-gate keeper (laidra_dfgn)
-*   laidra_pout    12 pfet fingers with their bleeders and coupling capacitors
-*   laidra_dfgp    PMOS dynamic-floating-gate keeper (MR2, MC2, Mdp1)
-*   laidra_clamp   RC-triggered VDD-to-VSS power clamp
+* laidra_pad: 1.8 V output pad cell
+* PAD A OE DS0 DS1 DS2 VDD VSS; every NMOS body VSS, every PMOS body VDD
 .include laidra_decode.spice
 .include laidra_predrv.spice
 .include laidra_ncore.spice

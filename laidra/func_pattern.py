@@ -1,15 +1,9 @@
-"""The func bench's pattern: 16 bits of PRBS-7 at 20 Mb/s with output-enable low for some bits.
+"""The func bench's pattern.
 
-One schedule serves both the stimulus (written into benches/func_stim.inc by `python3 -m
-laidra.func_pattern`) and the judge (`errors`), so the two cannot drift apart.
-
-Rules (the locked func row, and the second review of the plan, case 2):
-- a driven bit (OE = 1) is right only if the pad is within 10% of its rail at the bit's end;
-- a tristate bit (OE = 0) is right only if the pad is within 10% of VDD/2 at the bit's end;
-- the load is 10 pF and 10 kOhm to VDD/2 (100 ns), so a pad released from a rail needs 160-230 ns
-  to come within 10% of VDD/2: whenever OE falls after a driven bit, OE stays low for an unjudged
-  400 ns before the tristate bit is judged. This is done from both pad levels, and the tristate
-  bits are judged with A at both levels.
+16 bits of PRBS-7 at 20 Mb/s with OE low for some bits; one schedule writes the stimulus
+(`python3 -m laidra.func_pattern` into benches/func_stim.inc) and judges it (`errors`). A driven bit
+is right within 10% of its rail at its end, a tristate bit within 10% of VDD/2; after a driven bit
+OE stays low for an unjudged 400 ns (10 pF and 10 kOhm need 160-230 ns to settle).
 """
 from __future__ import annotations
 

@@ -1,9 +1,6 @@
-"""Waveform measurements of the Laidra benches.
+"""Waveform measurements of the benches.
 
-Each function takes sampled waveforms (time in seconds, a value per sample) as the benches write
-them with ngspice's wrdata, and returns one figure. None of them guesses: a missing column, an
-empty or non-monotonic time axis, or a value that is not a number raises MeasureError, so that a
-bench whose data is garbled fails instead of printing a figure.
+A missing column, an empty or non-monotonic time axis or a non-number raises MeasureError.
 """
 from __future__ import annotations
 
