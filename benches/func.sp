@@ -8,17 +8,19 @@
 * long after the ready time (about 4 us at tt, 5 us at ss; the post script checks NDF and PDF at
 * the start). Writes func.dat (time vpad_2 vpad_24 vdd vndf_2 vpdf_2) for `python3 -m laidra.post
 * func`, which prints the bit errors. The deck prints OE-to-pad and A-to-pad delays, the time OE
-* takes to turn a driven finger row off, and the NFOOT and PHEAD bounce over the pattern.
+* takes to turn a driven finger row off, the NFOOT and PHEAD bounce over the pattern, and the
+* largest kick on the unused gates at code 2 mA (ng_kick_v above VSS, pg_kick_v below VDD).
 .include ../ip/laidra_pad.spice
 .include func_stim.inc
 .csparam vdd_c = {vdd}
 
-* kit inverter: nfet 0.65/0.15, pfet 1.0/0.15 (inv_1 sizes) times m
-.subckt kinv in out vp vn m=1
-Xn out in vn vn sky130_fd_pr__nfet_01v8 w={0.65*m} l=0.15 ad={0.65*m*0.29} as={0.65*m*0.29}
-+ pd={2*0.65*m+0.58} ps={2*0.65*m+0.58}
-Xp out in vp vp sky130_fd_pr__pfet_01v8 w={1.0*m} l=0.15 ad={1.0*m*0.29} as={1.0*m*0.29}
-+ pd={2*1.0*m+0.58} ps={2*1.0*m+0.58}
+* kit inverter: nfet 0.65/0.15, pfet 1.0/0.15 (inv_1 sizes) times size (not m, which ngspice
+* also reads as the instance multiplier)
+.subckt kinv in out vp vn size=1
+Xn out in vn vn sky130_fd_pr__nfet_01v8 w={0.65*size} l=0.15 ad={0.65*size*0.29}
++ as={0.65*size*0.29} pd={2*0.65*size+0.58} ps={2*0.65*size+0.58}
+Xp out in vp vp sky130_fd_pr__pfet_01v8 w={1.0*size} l=0.15 ad={1.0*size*0.29}
++ as={1.0*size*0.29} pd={2*1.0*size+0.58} ps={2*1.0*size+0.58}
 .ends kinv
 
 * supply: 1 us ramp, 1 Ohm to each cell and to the core inverters
@@ -27,10 +29,10 @@ Rsup2 sup VDD2 1
 Rsup24 sup VDD24 1
 Rsupc sup VDDC 1
 * A and OE: two inverters each (inv_1 then inv_2), both cells on the second one's output
-XIa1 A_SRC a_m VDDC 0 kinv m=1
-XIa2 a_m A VDDC 0 kinv m=2
-XIo1 OE_SRC oe_m VDDC 0 kinv m=1
-XIo2 oe_m OE VDDC 0 kinv m=2
+XIa1 A_SRC a_m VDDC 0 kinv size=1
+XIa2 a_m A VDDC 0 kinv size=2
+XIo1 OE_SRC oe_m VDDC 0 kinv size=1
+XIo2 oe_m OE VDDC 0 kinv size=2
 * the code pins: 2 mA ties DS to VSS, 24 mA ties DS2 to VDD (through 1 kOhm)
 Rds0_2 DS0_2 0 1k
 Rds1_2 DS1_2 0 1k
@@ -81,6 +83,42 @@ meas tran nfoot_2_v max v(xdut2.nfoot) from=39.9u to=41.62u
 meas tran nfoot_24_v max v(xdut24.nfoot) from=39.9u to=41.62u
 meas tran phead_2_v max phd2 from=39.9u to=41.62u
 meas tran phead_24_v max phd24 from=39.9u to=41.62u
+* the unused groups at code 2 mA (G1 to G4) must stay off on every pad edge: the largest kick of
+* their NMOS gates above VSS and of their PMOS gates below VDD over the pattern
+let sg1 = v(VDD2) - v(xdut2.pg1)
+let sg2 = v(VDD2) - v(xdut2.pg2)
+let sg3 = v(VDD2) - v(xdut2.pg3)
+let sg4 = v(VDD2) - v(xdut2.pg4)
+meas tran ngk1 max v(xdut2.ng1) from=39.9u to=41.62u
+meas tran ngk2 max v(xdut2.ng2) from=39.9u to=41.62u
+meas tran ngk3 max v(xdut2.ng3) from=39.9u to=41.62u
+meas tran ngk4 max v(xdut2.ng4) from=39.9u to=41.62u
+meas tran pgk1 max sg1 from=39.9u to=41.62u
+meas tran pgk2 max sg2 from=39.9u to=41.62u
+meas tran pgk3 max sg3 from=39.9u to=41.62u
+meas tran pgk4 max sg4 from=39.9u to=41.62u
+let ng_kick_v = ngk1
+if ngk2 gt ng_kick_v
+  let ng_kick_v = ngk2
+end
+if ngk3 gt ng_kick_v
+  let ng_kick_v = ngk3
+end
+if ngk4 gt ng_kick_v
+  let ng_kick_v = ngk4
+end
+let pg_kick_v = pgk1
+if pgk2 gt pg_kick_v
+  let pg_kick_v = pgk2
+end
+if pgk3 gt pg_kick_v
+  let pg_kick_v = pgk3
+end
+if pgk4 gt pg_kick_v
+  let pg_kick_v = pgk4
+end
+print ng_kick_v
+print pg_kick_v
 set wr_singlescale
 set wr_vecnames
 let vpad_2 = v(PAD2)

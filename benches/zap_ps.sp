@@ -26,23 +26,28 @@ XHBM hbm_out 0 hbm_js001 vhbm={vhbm}
 * replica finger for the constant-current threshold (W 20, L 0.15: Id = 100 nA * W/L = 13.3 uA)
 Vrd rd 0 0.1
 Vrg rg 0 0
-XREP rd rg 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=16 as=5.8 pd=41.6 ps=40.58
+XREP rd rg 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=17.7 as=10 pd=21.77 ps=21
 .control
 set num_threads=1
-* the finger currents must be saved before the run, or only their last value is kept
+* the 12 fingers' channel currents: found in this run's netlist by their terminals (gate NG0..NG4,
+* drain or source PAD), schematic or extracted alike; fingers.ngs sets f0..f11 to their probes,
+* saved here before the run (after the source, which clears earlier saves), or only their last
+* value is kept
+shell PYTHONPATH=$ROOT python3 -m laidra.post fingers
+source fingers.ngs
 save all
-save @m.xdut.xncore.xnout.xm0.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xncore.xnout.xm1.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xncore.xnout.xm2.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xncore.xnout.xm3.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xncore.xnout.xm4.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xncore.xnout.xm5.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xncore.xnout.xm6.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xncore.xnout.xm7.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xncore.xnout.xm8.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xncore.xnout.xm9.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xncore.xnout.xm10.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xncore.xnout.xm11.msky130_fd_pr__nfet_01v8[id]
+save $f0
+save $f1
+save $f2
+save $f3
+save $f4
+save $f5
+save $f6
+save $f7
+save $f8
+save $f9
+save $f10
+save $f11
 dc Vrg 0 1.2 0.002
 meas dc vth_n when i(Vrd)=-13.333e-6
 * 1 us covers the discharge and the keeper's hold; 0.2 ns steps resolve the 2-10 ns HBM rise
@@ -59,18 +64,18 @@ let vg1 = v(xdut.ng1)
 let vg2 = v(xdut.ng2)
 let vg3 = v(xdut.ng3)
 let vg4 = v(xdut.ng4)
-let id0 = @m.xdut.xncore.xnout.xm0.msky130_fd_pr__nfet_01v8[id]
-let id1 = @m.xdut.xncore.xnout.xm1.msky130_fd_pr__nfet_01v8[id]
-let id2 = @m.xdut.xncore.xnout.xm2.msky130_fd_pr__nfet_01v8[id]
-let id3 = @m.xdut.xncore.xnout.xm3.msky130_fd_pr__nfet_01v8[id]
-let id4 = @m.xdut.xncore.xnout.xm4.msky130_fd_pr__nfet_01v8[id]
-let id5 = @m.xdut.xncore.xnout.xm5.msky130_fd_pr__nfet_01v8[id]
-let id6 = @m.xdut.xncore.xnout.xm6.msky130_fd_pr__nfet_01v8[id]
-let id7 = @m.xdut.xncore.xnout.xm7.msky130_fd_pr__nfet_01v8[id]
-let id8 = @m.xdut.xncore.xnout.xm8.msky130_fd_pr__nfet_01v8[id]
-let id9 = @m.xdut.xncore.xnout.xm9.msky130_fd_pr__nfet_01v8[id]
-let id10 = @m.xdut.xncore.xnout.xm10.msky130_fd_pr__nfet_01v8[id]
-let id11 = @m.xdut.xncore.xnout.xm11.msky130_fd_pr__nfet_01v8[id]
+let id0 = $f0
+let id1 = $f1
+let id2 = $f2
+let id3 = $f3
+let id4 = $f4
+let id5 = $f5
+let id6 = $f6
+let id7 = $f7
+let id8 = $f8
+let id9 = $f9
+let id10 = $f10
+let id11 = $f11
 wrdata zap_ps.dat ipad vrail vpad vndf vpdf vg0 vg1 vg2 vg3 vg4 id0 id1 id2 id3 id4 id5 id6 id7 id8 id9 id10 id11
 .endc
 .end

@@ -3,7 +3,8 @@
 Run by signoff after each run of the deck (`post = "python3 -m laidra.post BENCH"`), in the
 project's root, with SIGNOFF_DIR naming the run folder. Prints `name = number` lines. Any missing
 file, column or line, or a waveform that cannot give a figure, exits non-zero: a check that cannot
-run fails.
+run fails. `python3 -m laidra.post fingers`, called by zap_ps's deck in its run folder before the
+transient, names the 12 NMOS fingers of that run's netlist (schematic or extracted) for the deck.
 """
 from __future__ import annotations
 
@@ -11,7 +12,7 @@ import os
 import re
 import sys
 from pathlib import Path
-from typing import Dict, List
+from typing import Dict, List, Tuple
 
 from . import func_pattern
 from .measure import (MeasureError, first_interval_above, peak, peak_abs, read_wrdata,
@@ -43,44 +44,136 @@ def log_value(log_text: str, name: str) -> float:
         raise PostError(f"'{name} = {hits[0]}' is not a number") from None
 
 
-def finger_widths(netlist_text: str, subckt: str) -> Dict[str, float]:
-    """Widths (um) of the kit transistors XM<k> inside subcircuit `subckt`, keyed 'id<k>'."""
-    lines = []
-    for ln in netlist_text.splitlines():
-        if ln.startswith("+") and lines:
-            lines[-1] += " " + ln[1:]
+FINGER_MODEL = "sky130_fd_pr__nfet_01v8"
+FINGER_GATES = {f"ng{g}" for g in range(5)}
+
+
+def _logical_lines(text: str) -> List[str]:
+    """Netlist lines with continuations joined and comments dropped."""
+    out: List[str] = []
+    for ln in text.splitlines():
+        ln = re.split(r"\s[$;]|^[$;]", ln, maxsplit=1)[0].rstrip()
+        if not ln.strip() or ln.lstrip().startswith("*"):
+            continue
+        if ln.startswith("+"):
+            if not out:
+                raise PostError("a continuation line opens the netlist")
+            out[-1] += " " + ln[1:]
         else:
-            lines.append(ln)
-    inside = False
-    widths: Dict[str, float] = {}
+            out.append(ln)
+    return out
+
+
+def _read_netlist(run: Path, name: str = "run.sp", seen=None) -> List[str]:
+    """The run folder's deck with the includes that live in the run folder spliced in."""
+    seen = set() if seen is None else seen
+    path = run / name
+    if not path.is_file():
+        raise PostError(f"{path}: no such netlist")
+    if path in seen:
+        raise PostError(f"{path} is included twice")
+    seen.add(path)
+    text = path.read_text()
+    if name == "run.sp":                        # a deck's first line is its title
+        text = text.split("\n", 1)[1] if "\n" in text else ""
+    lines: List[str] = []
+    for ln in _logical_lines(text):
+        w = ln.split()
+        if w[0].lower() == ".include" and len(w) > 1:
+            inc = w[1].strip("'\"")
+            if not os.path.isabs(inc):
+                lines += _read_netlist(run, inc, seen)
+            continue
+        lines.append(ln)
+    return lines
+
+
+def find_fingers(lines: List[str]) -> List[Tuple[str, float]]:
+    """The NMOS output fingers as (ngspice device path, W in um), in netlist order.
+
+    A finger is a kit nfet whose gate is one of the nets NG0..NG4 and whose drain or source is
+    PAD, in whatever subcircuit holds it: laidra_nout in the schematic (xdut.xncore.xnout.xm0),
+    the flat extracted laidra_ncore (xdut.xncore.x19). The hierarchy is walked from the deck's
+    top level, so only instantiated fingers count.
+    """
+    subckts: Dict[str, List[List[str]]] = {}
+    repeats: List[Tuple[str, List[List[str]]]] = []
+    top: List[List[str]] = []
+    cur = None
+    in_control = False
     for ln in lines:
-        words = ln.split()
-        if not words:
+        w = ln.split()
+        key = w[0].lower()
+        if key == ".control":
+            in_control = True
+        elif key == ".endc":
+            in_control = False
+        elif in_control:
             continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == subckt:
-            inside = True
-            continue
-        if inside and words[0].lower().startswith(".ends"):
-            break
-        if inside:
-            m = re.match(r"xm(\d+)$", words[0].lower())
-            if m and any("fet_01v8" in w for w in words):
-                wm = re.search(r"\bw\s*=\s*\{?([0-9.eE+-]+)\}?", ln, flags=re.I)
-                if not wm:
-                    raise PostError(f"{words[0]} in {subckt} has no numeric w=")
-                widths[f"id{m.group(1)}"] = float(wm.group(1))
-    if not inside:
-        raise PostError(f"subcircuit {subckt} is not in the netlist")
-    if not widths:
-        raise PostError(f"no XM<k> fingers in {subckt}")
-    return widths
+        elif key == ".subckt":
+            if len(w) < 2:
+                raise PostError(f"'{ln}': a subcircuit without a name")
+            name = w[1].lower()
+            cur = []
+            if name in subckts:                 # a repeated definition must say the same
+                repeats.append((name, cur))
+            else:
+                subckts[name] = cur
+        elif key.startswith(".ends"):
+            cur = None
+        elif key.startswith("x"):
+            (cur if cur is not None else top).append(w)
+    for name, body in repeats:
+        if body != subckts[name]:
+            raise PostError(f"subcircuit {name} is defined twice, differently")
+
+    fingers: List[Tuple[str, float]] = []
+
+    def walk(elems: List[List[str]], path: str, depth: int) -> None:
+        if depth > 20:
+            raise PostError("subcircuits nest more than 20 deep")
+        for w in elems:
+            pos = [t for t in w[1:] if "=" not in t]
+            if not pos:
+                raise PostError(f"'{' '.join(w)}': no subcircuit named")
+            model, nodes = pos[-1].lower(), [t.lower() for t in pos[:-1]]
+            inst = (path + "." if path else "") + w[0].lower()
+            if model in subckts:
+                walk(subckts[model], inst, depth + 1)
+            elif model == FINGER_MODEL and len(nodes) == 4:
+                d, gate, s, _ = nodes
+                if gate in FINGER_GATES and "pad" in (d, s):
+                    params = dict(t.lower().split("=", 1) for t in w[1:] if "=" in t)
+                    try:
+                        width = float(params.get("w", "").strip("{}"))
+                        mult = float(params.get("m", "1").strip("{}"))
+                    except ValueError:
+                        raise PostError(f"{inst}: no numeric w= (or m=)") from None
+                    if mult != 1:
+                        raise PostError(f"{inst}: m={mult:g}; a finger is its own instance")
+                    fingers.append((f"@m.{inst}.m{FINGER_MODEL}[id]", width))
+
+    walk(top, "", 0)
+    return fingers
 
 
-def _netlist_text(run: Path) -> str:
-    parts = [p.read_text() for p in (run / "cells.spice", run / "run.sp") if p.is_file()]
-    if not parts:
-        raise PostError(f"no netlist (cells.spice, run.sp) in {run}")
-    return "\n".join(parts)
+def run_fingers(run: Path) -> List[Tuple[str, float]]:
+    """The 12 fingers of the run folder's netlist; anything else fails."""
+    fingers = find_fingers(_read_netlist(run))
+    if len(fingers) != 12:
+        raise PostError(f"{len(fingers)} NMOS fingers found in {run / 'run.sp'}, not 12")
+    return fingers
+
+
+def write_probes(run: Path) -> None:
+    """An ngspice script for zap_ps that sets f0..f11 to the fingers' current probes.
+
+    The deck saves and names them itself (`save $f0`, `let id0 = $f0`): a `save` inside a
+    sourced script does not take, and the run would keep only each current's last value.
+    """
+    fingers = run_fingers(run)
+    (run / "fingers.ngs").write_text(
+        "*ng_script\n" + "".join(f'set f{k} = "{p}"\n' for k, (p, _) in enumerate(fingers)))
 
 
 def _col(data: Dict[str, List[float]], name: str) -> List[float]:
@@ -111,10 +204,11 @@ def zap(mode: str, run: Path) -> Dict[str, float]:
     out["ton_ns"] = min(tons) * 1e9
     ipad = _col(data, "ipad")
     if mode == "ps":
-        widths = finger_widths(_netlist_text(run), "laidra_nout")
+        widths = {f"id{k}": w for k, (_, w) in enumerate(run_fingers(run))}
         currents = {name: _col(data, name) for name in widths}
-        if len(currents) != 12:
-            raise PostError(f"{len(currents)} NMOS fingers found, not 12")
+        for name, i in currents.items():
+            if max(i) == min(i):                # a probe not saved keeps only its last value
+                raise PostError(f"finger current {name} is constant over the run: not saved")
         out["share"] = share_at_peak(ipad, currents, widths)
         out["hold_n_ns"] = time_below(t, keeper, vth) * 1e9
     else:
@@ -171,12 +265,16 @@ def func(run: Path) -> Dict[str, float]:
 
 
 def main(argv: List[str]) -> int:
-    if len(argv) != 1 or argv[0] not in ("zap_ps", "zap_nd", "ramp", "func"):
-        print("usage: python3 -m laidra.post zap_ps|zap_nd|ramp|func", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in ("zap_ps", "zap_nd", "ramp", "func", "fingers"):
+        print("usage: python3 -m laidra.post zap_ps|zap_nd|ramp|func|fingers", file=sys.stderr)
         return 2
     try:
-        run = _run_dir()
         bench = argv[0]
+        if bench == "fingers":
+            # called by zap_ps's deck in its run folder before the transient: no figures
+            write_probes(Path.cwd())
+            return 0
+        run = _run_dir()
         if bench.startswith("zap_"):
             figs = zap(bench[4:], run)
         elif bench == "ramp":

@@ -4,10 +4,45 @@ import pytest
 
 from laidra import func_pattern, post
 
-NOUT = """.subckt laidra_nout PAD VSS NG0 NG1 NG2 NG3 NG4
+NOUT = """.subckt laidra_nout PAD VSS VDD PDF NG0 NG1 NG2 NG3 NG4
+XSB0 nb0 nbl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 """ + "\n".join(
-    f"XM{k} PAD NG{g} VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=16 as=5.8 pd=41.6 ps=40.58"
+    f"XM{k} PAD NG{g} VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=17.7 as=10 pd=21.77 ps=21"
     for k, g in enumerate([0, 1, 2, 2, 3, 3, 4, 4, 4, 4, 4, 4])) + "\n.ends laidra_nout\n"
+NCORE = """.subckt laidra_ncore PAD VSS VDD NDF PDF NFOOT NG0 NG1 NG2 NG3 NG4
+xnout PAD VSS VDD PDF NG0 NG1 NG2 NG3 NG4 laidra_nout
+XMdn1 NFOOT NDF VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15
+.ends laidra_ncore
+"""
+# the flat extraction: devices renumbered, drain and source as Magic finds them, a VSS dummy
+EXTRACTED = ".subckt laidra_ncore PAD VSS VDD NDF PDF NFOOT NG0 NG1 NG2 NG3 NG4\n" + "".join(
+    f"X{3 * k + 1} {'VSS' if k % 2 else 'PAD'} NG{g} {'PAD' if k % 2 else 'VSS'} VSS "
+    f"sky130_fd_pr__nfet_01v8 ad=17.7 pd=21.77 as=10 ps=21 w=20 l=0.15\n"
+    for k, g in enumerate([4, 3, 2, 4, 1, 4, 4, 0, 4, 2, 3, 4])) + (
+    "X0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15\n"
+    "X2 VSS xnout_nbl xnout_nb0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+    "X5 PAD NG2 sky130_fd_pr__cap_mim_m3_1 l=6 w=6\n"
+    "Cw0 NG2 PAD 1e-16\n.ends laidra_ncore\n")
+DECK = """* run at tt
+.include /opt/pdk/models.spice
+.include cells.spice
+.subckt laidra_pad PAD A OE DS0 DS1 DS2 VDD VSS
+xncore PAD VSS VDD NDF PDF NFOOT NG0 NG1 NG2 NG3
++ NG4 laidra_ncore
+.ends laidra_pad
+XDUT PAD A OE DS0 DS1 DS2 VDD 0 laidra_pad
+XREP rd rg 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15
+.control
+save all
+.endc
+.end
+"""
+
+
+def run_folder(path, cells=NOUT + NCORE, deck=DECK):
+    (path / "run.sp").write_text(deck)
+    (path / "cells.spice").write_text(cells)
+    return path
 
 
 def write_dat(path, cols):
@@ -33,12 +68,11 @@ def zap_folder(tmp_path, on_ns, mode="ps", fingers=None):
     for g, on in enumerate(on_ns, start=1):
         cols[f"{pre}{g}"] = pulse(t, 5e-9, 5e-9 + on * 1e-9)
     if mode == "ps":
-        for k in range(12):
-            cols[f"id{k}"] = [(fingers or [2e-3] * 12)[k]] * len(t)
+        for k in range(12):                                    # each finger follows the pad
+            cols[f"id{k}"] = [(fingers or [2e-3] * 12)[k] * i / 0.33 for i in cols["ipad"]]
     write_dat(tmp_path / f"zap_{mode}.dat", cols)
     (tmp_path / "run.log").write_text("vth_n = 0.6\nvth_p = 0.55\n")
-    (tmp_path / "cells.spice").write_text(NOUT)
-    return tmp_path
+    return run_folder(tmp_path)
 
 
 def test_zap_ton_is_the_least_group_in_either_order(tmp_path):
@@ -54,11 +88,13 @@ def test_zap_ton_is_the_least_group_in_either_order(tmp_path):
     assert a["rail_peak_v"] == 2.5 and a["ipk_a"] == pytest.approx(0.33)
 
 
-def test_zap_share_known_answer(tmp_path):
-    fingers = [2e-3] * 12
-    fingers[7] = 1e-3                                          # one finger at half the density
-    s = post.zap("ps", zap_folder(tmp_path, [40, 40, 40, 40], fingers=fingers))
-    assert s["share"] == pytest.approx(0.5)
+def test_zap_share_known_answer_in_either_order(tmp_path):
+    for k, low in enumerate((0, 11)):                          # the low finger first, then last
+        fingers = [2e-3] * 12
+        fingers[low] = 1e-3                                    # one finger at half the density
+        (tmp_path / str(k)).mkdir()
+        s = post.zap("ps", zap_folder(tmp_path / str(k), [40, 40, 40, 40], fingers=fingers))
+        assert s["share"] == pytest.approx(0.5)
 
 
 def test_zap_nd_reads_the_pfet_threshold(tmp_path):
@@ -79,18 +115,57 @@ def test_zap_fails_on_missing_or_garbled_input(tmp_path):
     with pytest.raises(post.PostError):
         post.zap("ps", d)
     (d / "run.log").write_text("vth_n = 0.6\n")
-    (d / "cells.spice").write_text(NOUT.replace("XM11", "XMB11"))    # 11 fingers only
+    (d / "cells.spice").write_text(NOUT.replace("XM11 PAD", "XM11 nd11") + NCORE)  # 11 fingers
     with pytest.raises(post.PostError):
         post.zap("ps", d)
 
 
-def test_finger_widths_reads_continuations_and_refuses_missing(tmp_path):
-    text = ".subckt laidra_nout PAD VSS G\nXM0 PAD G VSS VSS sky130_fd_pr__nfet_01v8\n+ w=18 l=0.15\n.ends\n"
-    assert post.finger_widths(text, "laidra_nout") == {"id0": 18.0}
+def test_fingers_of_the_schematic_hierarchy(tmp_path):
+    f = post.run_fingers(run_folder(tmp_path))
+    assert [p for p, _ in f] == [
+        f"@m.xdut.xncore.xnout.xm{k}.msky130_fd_pr__nfet_01v8[id]" for k in range(12)]
+    assert all(w == 20.0 for _, w in f)
+
+
+def test_fingers_of_the_flat_extraction(tmp_path):
+    f = post.run_fingers(run_folder(tmp_path, cells=EXTRACTED))
+    assert [p for p, _ in f] == [
+        f"@m.xdut.xncore.x{3 * k + 1}.msky130_fd_pr__nfet_01v8[id]" for k in range(12)]
+
+
+def test_probe_script_names_the_fingers_in_order(tmp_path):
+    post.write_probes(run_folder(tmp_path, cells=EXTRACTED))
+    lines = (tmp_path / "fingers.ngs").read_text().splitlines()
+    assert lines[0] == "*ng_script" and len(lines) == 13
+    assert lines[12] == 'set f11 = "@m.xdut.xncore.x34.msky130_fd_pr__nfet_01v8[id]"'
+
+
+def test_zap_refuses_a_finger_current_that_was_not_saved(tmp_path):
+    d = zap_folder(tmp_path, [40, 40, 40, 40])
+    text = (d / "zap_ps.dat").read_text().splitlines()
+    names = text[0].split()
+    col = names.index("id5")
+    rows = [ln.split() for ln in text[1:]]
+    for r in rows:
+        r[col] = "1.0e-12"                                     # only the last value, everywhere
+    (d / "zap_ps.dat").write_text("\n".join([text[0]] + [" ".join(r) for r in rows]) + "\n")
     with pytest.raises(post.PostError):
-        post.finger_widths(text, "laidra_pout")
+        post.zap("ps", d)
+
+
+def test_fingers_refuse_garbled_netlists(tmp_path):
+    bad = [NOUT.replace("w=20 l=0.15 ad=17.7", "w={wf} l=0.15 ad=17.7", 1) + NCORE,   # no number
+           NOUT.replace("l=0.15 ad=17.7", "l=0.15 m=2 ad=17.7", 1) + NCORE,          # a multiplier
+           NOUT + NCORE + NOUT.replace("XM11", "XM12"),                               # two nouts
+           NOUT.replace("XM5 PAD", "XM5 nd5") + NCORE,                                # 11 fingers
+           NCORE]                                                                     # no nout
+    for k, cells in enumerate(bad):
+        (tmp_path / str(k)).mkdir()
+        with pytest.raises(post.PostError):
+            post.run_fingers(run_folder(tmp_path / str(k), cells=cells))
+    (tmp_path / "none").mkdir()
     with pytest.raises(post.PostError):
-        post.finger_widths(text.replace("w=18", "w={wf}"), "laidra_nout")
+        post.run_fingers(tmp_path / "none")                                           # no run.sp
 
 
 def ramp_folder(tmp_path, clamp2, clamp24, glitch2, glitch24, ndf_end=1.9):
