@@ -12,9 +12,9 @@ xdec  DS0 DS1 DS2 EN1 EN2 EN3 EN4 VDD VSS laidra_decode
 xpre  A OE EN1 EN2 EN3 EN4 NDF PDF NFOOT PHEAD NG0 NG1 NG2 NG3 NG4 PG0 PG1 PG2 PG3 PG4 VDD VSS
 +     laidra_predrv
 xncore PAD VSS VDD NDF PDF NFOOT NG0 NG1 NG2 NG3 NG4 laidra_ncore
-xpout PAD VDD PG0 PG1 PG2 PG3 PG4 VSS laidra_pout
+xpout PAD VDD PG0 PG1 PG2 PG3 PG4 VSS NDF CG laidra_pout
 xdfgp VDD VSS PDF PHEAD laidra_dfgp
-xclamp VDD VSS laidra_clamp
+xclamp VDD VSS CG laidra_clamp
 * Estimated wire loads between blocks (estimates, plain capacitors; a drawn block loses them).
 * Gate buses from the pre-driver to the finger rows: about 60 um of metal 2 each at 0.04 fF/um.
 cw_ng0 NG0 VSS 2.4f
@@ -30,6 +30,8 @@ cw_pg4 PG4 VDD 2.4f
 * NDF/PDF and NFOOT/PHEAD runs across the cell: about 80 um each.
 cw_ndf NDF VSS 3.2f
 cw_pdf PDF VDD 3.2f
+* The clamp gate to the PMOS finger row's bleeder switches: about 100 um.
+cw_cg CG VSS 4f
 cw_nfoot NFOOT VSS 6f
 cw_phead PHEAD VDD 6f
 * Decode outputs to the pre-driver: about 40 um each.

@@ -1,73 +1,62 @@
-* laidra_pout: the 12 pfet output fingers of the Laidra pad, groups G0..G4 = 1/1/2/2/6 fingers.
-* Ports: PAD VDD PG0..PG4 VSS (PGg is the gate net of group g, low = on; G0 is always enabled; VSS
-* is the return of the coupling capacitors).
-* Every finger is its own instance (own mismatch draw, own probe) with its own coupling capacitor
-* and bleeder, so every group has the same per-finger gate net.
-* Finger XMk: W 86 um, L 0.18 um. One finger must source >= 2.42 mA at Vsd = 0.162 V, Vsg = 1.62 V,
-* ss, 70 C. The 58/0.15 finger gave 2.03 mA (drive, ss_hot) and 1.99 mA (ss_cold), and its
-* off-current (about 92 nA a finger at ff, 70 C) gave 15.8 uA idle at ff_hot and a 1.1 V ramp
-* glitch there. At 86/0.18: source 2.50 mA (ss_hot), 2.48 mA (ss_cold); idle 0.61 nA (tt) and
-* 55 nA (ff_hot).
-* Drain: 0.8 um from contact to gate (ESD drain spacing), ad = 86 * 0.8 um2: the pad-to-VDD diode.
-* Source: 0.29 um, as = 86 * 0.29.
-* Coupling capacitor XCCk, one a finger, from PG to VSS (MIM cap_mim_m3_1, 10 x 10 um, 206 fF at tt,
-* drawn over its finger). The plan (DR-4) put it from the pad to PG; it is to VSS instead. In the ND
-* zap VSS floats down with the pad (one forward nfet drain diode above it), so it couples PG down
-* nearly as well; in the supply ramp VSS stays at ground, so it couples nothing onto the pad, and in
-* switching it adds no Miller load to the output edge. Runs (86/0.18 fingers): pad to PG 4 x 4 um
-* gave nd_ton 34.6 ns (tt) with a 188 mV ramp glitch (tt), 5 x 5 um 46.8 ns with 219 mV; PG to VSS
-* 10 x 10 um gives 44.9 ns (tt) and 44.4 ns (ss, 0 C), ramp glitch 129 mV (tt), 140 mV (ss, 70 C),
-* 146 mV (ff, 70 C); with no coupling capacitor nd_ton is 0 and the glitch 128 mV (the fingers'
-* drain junctions). The groups' source-gate voltages at the zap's peak match within 1.8% (DR-5).
-* Bleeder XRBk (res_high_po_0p35, 450 um, 449 kOhm at tt), one a finger, from PG to VDD. Its body is
-* VDD (it lies in the fingers' n-well), so its own capacitance ties PG to its off rail. The gate net
-* (206 fF capacitor, the finger's gate and overlap, the poly's own capacitance, predriver junctions)
-* has R*C of about 100 ns, shorter than the plan's 200-300 ns: with the capacitor to VSS, PG lags
-* the 2 V/us supply ramp by R*C*dV/dt, measured at most 0.20 V (tt), 0.25 V (ss, 70 C), 0.16 V
-* (ff, 70 C), at least 0.5 V short of those corners' thresholds (DR-1 asks 0.2 V). A 900 um bleeder
-* (R twice) gave nd_ton 59.8 ns (tt) but a 336 mV glitch (ss, 70 C); the zap needs only 25 ns.
-.subckt laidra_pout PAD VDD PG0 PG1 PG2 PG3 PG4 VSS
-* group G0: 1 finger(s)
-XM0 PAD PG0 VDD VDD sky130_fd_pr__pfet_01v8 w=86 l=0.18 ad=68.8 as=24.94 pd=173.6 ps=172.58
-XCC0 PG0 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ coupling to VSS, about 206 fF
-XRB0 PG0 VDD VDD sky130_fd_pr__res_high_po_0p35 l=450  $ bleeder, about 450 kOhm
-* group G1: 1 finger(s)
-XM1 PAD PG1 VDD VDD sky130_fd_pr__pfet_01v8 w=86 l=0.18 ad=68.8 as=24.94 pd=173.6 ps=172.58
-XCC1 PG1 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ coupling to VSS, about 206 fF
-XRB1 PG1 VDD VDD sky130_fd_pr__res_high_po_0p35 l=450  $ bleeder, about 450 kOhm
-* group G2: 2 finger(s)
-XM2 PAD PG2 VDD VDD sky130_fd_pr__pfet_01v8 w=86 l=0.18 ad=68.8 as=24.94 pd=173.6 ps=172.58
-XCC2 PG2 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ coupling to VSS, about 206 fF
-XRB2 PG2 VDD VDD sky130_fd_pr__res_high_po_0p35 l=450  $ bleeder, about 450 kOhm
-XM3 PAD PG2 VDD VDD sky130_fd_pr__pfet_01v8 w=86 l=0.18 ad=68.8 as=24.94 pd=173.6 ps=172.58
-XCC3 PG2 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ coupling to VSS, about 206 fF
-XRB3 PG2 VDD VDD sky130_fd_pr__res_high_po_0p35 l=450  $ bleeder, about 450 kOhm
-* group G3: 2 finger(s)
-XM4 PAD PG3 VDD VDD sky130_fd_pr__pfet_01v8 w=86 l=0.18 ad=68.8 as=24.94 pd=173.6 ps=172.58
-XCC4 PG3 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ coupling to VSS, about 206 fF
-XRB4 PG3 VDD VDD sky130_fd_pr__res_high_po_0p35 l=450  $ bleeder, about 450 kOhm
-XM5 PAD PG3 VDD VDD sky130_fd_pr__pfet_01v8 w=86 l=0.18 ad=68.8 as=24.94 pd=173.6 ps=172.58
-XCC5 PG3 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ coupling to VSS, about 206 fF
-XRB5 PG3 VDD VDD sky130_fd_pr__res_high_po_0p35 l=450  $ bleeder, about 450 kOhm
-* group G4: 6 finger(s)
-XM6 PAD PG4 VDD VDD sky130_fd_pr__pfet_01v8 w=86 l=0.18 ad=68.8 as=24.94 pd=173.6 ps=172.58
-XCC6 PG4 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ coupling to VSS, about 206 fF
-XRB6 PG4 VDD VDD sky130_fd_pr__res_high_po_0p35 l=450  $ bleeder, about 450 kOhm
-XM7 PAD PG4 VDD VDD sky130_fd_pr__pfet_01v8 w=86 l=0.18 ad=68.8 as=24.94 pd=173.6 ps=172.58
-XCC7 PG4 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ coupling to VSS, about 206 fF
-XRB7 PG4 VDD VDD sky130_fd_pr__res_high_po_0p35 l=450  $ bleeder, about 450 kOhm
-XM8 PAD PG4 VDD VDD sky130_fd_pr__pfet_01v8 w=86 l=0.18 ad=68.8 as=24.94 pd=173.6 ps=172.58
-XCC8 PG4 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ coupling to VSS, about 206 fF
-XRB8 PG4 VDD VDD sky130_fd_pr__res_high_po_0p35 l=450  $ bleeder, about 450 kOhm
-XM9 PAD PG4 VDD VDD sky130_fd_pr__pfet_01v8 w=86 l=0.18 ad=68.8 as=24.94 pd=173.6 ps=172.58
-XCC9 PG4 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ coupling to VSS, about 206 fF
-XRB9 PG4 VDD VDD sky130_fd_pr__res_high_po_0p35 l=450  $ bleeder, about 450 kOhm
-XM10 PAD PG4 VDD VDD sky130_fd_pr__pfet_01v8 w=86 l=0.18 ad=68.8 as=24.94 pd=173.6 ps=172.58
-XCC10 PG4 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ coupling to VSS, about 206 fF
-XRB10 PG4 VDD VDD sky130_fd_pr__res_high_po_0p35 l=450  $ bleeder, about 450 kOhm
-XM11 PAD PG4 VDD VDD sky130_fd_pr__pfet_01v8 w=86 l=0.18 ad=68.8 as=24.94 pd=173.6 ps=172.58
-XCC11 PG4 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ coupling to VSS, about 206 fF
-XRB11 PG4 VDD VDD sky130_fd_pr__res_high_po_0p35 l=450  $ bleeder, about 450 kOhm
-* Estimated wire load (estimate): the pad bus over 12 fingers, about 200 um of wide metal.
+* laidra_pout: PMOS output fingers
+.subckt laidra_pout PAD VDD PG0 PG1 PG2 PG3 PG4 VSS NDF CG
+* bleeder switch gate swg: NOR of NDF and the clamp gate CG, then an inverter; low only before
+* ready with the clamp off (supply ramp), high once ready and in both zaps
+XNn1 nx NDF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: NDF's load here
+XNp1 nx NDF nxm VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ L 0.2: 50 pA off at ff_hot
+XNn2 nx CG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+XNp2 nxm CG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ L 0.15: CG sits 0.1-0.2 V up early in the ramp
+XIn swg nx VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ holds swg low from VDD 0.4 V
+XIp swg nx VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.2 ad=0.1595 as=0.1595 pd=1.68 ps=1.68  $ minimum, L 0.2 for leakage
+* fingers: drain 0.8 um from contact to gate (the pad diode), source 0.29 um
+* group G0: 1 finger
+XSB0 pb0 swg VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ bleeder switch, 5 um a finger; L 0.18 for leakage
+XM0 PAD PG0 VDD VDD sky130_fd_pr__pfet_01v8 w=86 l=0.18 ad=68.8 as=24.94 pd=173.6 ps=172.58  $ 2.42 mA at ss_hot, 0.162 V; L 0.18 for leakage
+XMC0 VSS PG0 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ coupling to VSS, 250 fF; depleted while PG is under threshold
+XRB0 PG0 pb0 VDD sky130_fd_pr__res_high_po_0p35 l=100  $ bleeder, about 110 kOhm
+* group G1: 1 finger
+XSB1 pb1 swg VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ bleeder switch, 5 um a finger; L 0.18 for leakage
+XM1 PAD PG1 VDD VDD sky130_fd_pr__pfet_01v8 w=86 l=0.18 ad=68.8 as=24.94 pd=173.6 ps=172.58  $ 2.42 mA at ss_hot, 0.162 V; L 0.18 for leakage
+XMC1 VSS PG1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ coupling to VSS, 250 fF; depleted while PG is under threshold
+XRB1 PG1 pb1 VDD sky130_fd_pr__res_high_po_0p35 l=100  $ bleeder, about 110 kOhm
+* group G2: 2 fingers
+XSB2 pb2 swg VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ bleeder switch, 5 um a finger; L 0.18 for leakage
+XM2 PAD PG2 VDD VDD sky130_fd_pr__pfet_01v8 w=86 l=0.18 ad=68.8 as=24.94 pd=173.6 ps=172.58  $ 2.42 mA at ss_hot, 0.162 V; L 0.18 for leakage
+XMC2 VSS PG2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ coupling to VSS, 250 fF; depleted while PG is under threshold
+XRB2 PG2 pb2 VDD sky130_fd_pr__res_high_po_0p35 l=100  $ bleeder, about 110 kOhm
+XM3 PAD PG2 VDD VDD sky130_fd_pr__pfet_01v8 w=86 l=0.18 ad=68.8 as=24.94 pd=173.6 ps=172.58  $ 2.42 mA at ss_hot, 0.162 V; L 0.18 for leakage
+XMC3 VSS PG2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ coupling to VSS, 250 fF; depleted while PG is under threshold
+XRB3 PG2 pb2 VDD sky130_fd_pr__res_high_po_0p35 l=100  $ bleeder, about 110 kOhm
+* group G3: 2 fingers
+XSB3 pb3 swg VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ bleeder switch, 5 um a finger; L 0.18 for leakage
+XM4 PAD PG3 VDD VDD sky130_fd_pr__pfet_01v8 w=86 l=0.18 ad=68.8 as=24.94 pd=173.6 ps=172.58  $ 2.42 mA at ss_hot, 0.162 V; L 0.18 for leakage
+XMC4 VSS PG3 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ coupling to VSS, 250 fF; depleted while PG is under threshold
+XRB4 PG3 pb3 VDD sky130_fd_pr__res_high_po_0p35 l=100  $ bleeder, about 110 kOhm
+XM5 PAD PG3 VDD VDD sky130_fd_pr__pfet_01v8 w=86 l=0.18 ad=68.8 as=24.94 pd=173.6 ps=172.58  $ 2.42 mA at ss_hot, 0.162 V; L 0.18 for leakage
+XMC5 VSS PG3 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ coupling to VSS, 250 fF; depleted while PG is under threshold
+XRB5 PG3 pb3 VDD sky130_fd_pr__res_high_po_0p35 l=100  $ bleeder, about 110 kOhm
+* group G4: 6 fingers
+XSB4 pb4 swg VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.18 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ bleeder switch, 5 um a finger; L 0.18 for leakage
+XM6 PAD PG4 VDD VDD sky130_fd_pr__pfet_01v8 w=86 l=0.18 ad=68.8 as=24.94 pd=173.6 ps=172.58  $ 2.42 mA at ss_hot, 0.162 V; L 0.18 for leakage
+XMC6 VSS PG4 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ coupling to VSS, 250 fF; depleted while PG is under threshold
+XRB6 PG4 pb4 VDD sky130_fd_pr__res_high_po_0p35 l=100  $ bleeder, about 110 kOhm
+XM7 PAD PG4 VDD VDD sky130_fd_pr__pfet_01v8 w=86 l=0.18 ad=68.8 as=24.94 pd=173.6 ps=172.58  $ 2.42 mA at ss_hot, 0.162 V; L 0.18 for leakage
+XMC7 VSS PG4 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ coupling to VSS, 250 fF; depleted while PG is under threshold
+XRB7 PG4 pb4 VDD sky130_fd_pr__res_high_po_0p35 l=100  $ bleeder, about 110 kOhm
+XM8 PAD PG4 VDD VDD sky130_fd_pr__pfet_01v8 w=86 l=0.18 ad=68.8 as=24.94 pd=173.6 ps=172.58  $ 2.42 mA at ss_hot, 0.162 V; L 0.18 for leakage
+XMC8 VSS PG4 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ coupling to VSS, 250 fF; depleted while PG is under threshold
+XRB8 PG4 pb4 VDD sky130_fd_pr__res_high_po_0p35 l=100  $ bleeder, about 110 kOhm
+XM9 PAD PG4 VDD VDD sky130_fd_pr__pfet_01v8 w=86 l=0.18 ad=68.8 as=24.94 pd=173.6 ps=172.58  $ 2.42 mA at ss_hot, 0.162 V; L 0.18 for leakage
+XMC9 VSS PG4 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ coupling to VSS, 250 fF; depleted while PG is under threshold
+XRB9 PG4 pb4 VDD sky130_fd_pr__res_high_po_0p35 l=100  $ bleeder, about 110 kOhm
+XM10 PAD PG4 VDD VDD sky130_fd_pr__pfet_01v8 w=86 l=0.18 ad=68.8 as=24.94 pd=173.6 ps=172.58  $ 2.42 mA at ss_hot, 0.162 V; L 0.18 for leakage
+XMC10 VSS PG4 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ coupling to VSS, 250 fF; depleted while PG is under threshold
+XRB10 PG4 pb4 VDD sky130_fd_pr__res_high_po_0p35 l=100  $ bleeder, about 110 kOhm
+XM11 PAD PG4 VDD VDD sky130_fd_pr__pfet_01v8 w=86 l=0.18 ad=68.8 as=24.94 pd=173.6 ps=172.58  $ 2.42 mA at ss_hot, 0.162 V; L 0.18 for leakage
+XMC11 VSS PG4 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ coupling to VSS, 250 fF; depleted while PG is under threshold
+XRB11 PG4 pb4 VDD sky130_fd_pr__res_high_po_0p35 l=100  $ bleeder, about 110 kOhm
+* estimated wire loads (estimates): pad bus over 12 fingers, about 200 um of wide metal;
+* switch-gate line along the row, about 120 um of metal 1
 cw_pad PAD VDD 30f
+cw_swg swg VSS 5f
 .ends laidra_pout
