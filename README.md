@@ -18,80 +18,111 @@ snapback, so the cell claims gate timing and channel current sharing, never a kV
              |          |          |          |                    |   12 nfet fingers, each    |
             NDF        PDF       NFOOT      PHEAD                  |   with a coupling cap to   |
              |          |          |          |                    |   the pad and a bleeder    +-- PAD
+                                                                   |   switched off by PDF      |
     [laidra_dfgn: MR1, MC1, Mdn1]  [laidra_dfgp: MR2, MC2, Mdp1]   +-- PG0..4 --[laidra_pout]--+
                                                                        12 pfet fingers, each
-                                                                       with a coupling cap and
-                                                                       a bleeder
+                                                                       with a MOS cap to VSS and
+                                                                       a bleeder switched off by
+                                                                       NOR(NDF, clamp gate CG)
    VDD ======================[laidra_clamp: poly R, MOS C, 3 inverters, big nfet]============= VSS
 ```
 
 Top cell `laidra_pad PAD A OE DS0 DS1 DS2 VDD VSS` (`ip/laidra_pad.spice`); `laidra_ncore` is the
-NMOS half (fingers and keeper) that is to be drawn.
+NMOS half (fingers and keeper), drawn by `layout/laidra_ncore.py`:
+
+![laidra_ncore](doc/laidra_ncore.png)
 
 ## Results
 
-All figures are from the schematic (every block as SKY130 transistors, kit resistors and
-capacitors, estimated wire loads); nothing is drawn or extracted yet. "CI" is `signoff run
-signoff/laidra.toml` (SIGNOFF OPEN: what it refuses or lacks is in `signoff/pending`); "stand-in" is
-`make standin`, which runs the unpowered-bench rows through `signoff sim` one corner at a time (the
-whole run refuses them, see the pending list). Corners: tt 1.8 V 27 C; ss_cold 1.62 V 0 C; ss_hot
-1.62 V 70 C; ff_cold 1.98 V 0 C; ff_hot 1.98 V 70 C. Worst corner in brackets.
+"CI" is `signoff run signoff/laidra.toml` (kind models; SIGNOFF OPEN: what is not built is in
+`signoff/pending`; it labels every row "on the schematic" because blocks other than the core stay
+schematic, while its netlist of the core is Magic's extraction) and "core" is `signoff run signoff/laidra_ncore.toml` (kind analog: DRC, LVS,
+extraction, core_ton). View: "extracted" is the NMOS core (`laidra_ncore`: fingers, coupling
+capacitors, switched bleeders, MR1, MC1, Mdn1) as its C-only extraction with the rest of the cell as
+schematic transistors; "schematic" is every block as kit transistors, kit resistors and capacitors
+and estimated wire loads. Corners: tt 1.8 V 27 C; ss_cold 1.62 V 0 C; ss_hot 1.62 V 70 C; ff_cold
+1.98 V 0 C; ff_hot 1.98 V 70 C; and the project corner ff_hot_rc_high (ff, 1.98 V, 70 C, high res
+and cap). Worst corner in brackets.
 
-| row | limit | tt | worst over the five corners | run | view |
+| row | limit | tt | worst over the corners | run | view |
 |---|---|---|---|---|---|
-| ps_ton (PS zap, code 2 mA, least unused NMOS gate on-time) | >= 25 ns | 110.5 ns | 106.2 ns (ff_hot) | stand-in | schematic |
-| ps_share (least/most NMOS finger current per um at the peak) | >= 0.6 | 0.903 | 0.885 (ss_cold) | stand-in | schematic |
-| nd_ton (ND zap, code 2 mA, least unused PMOS gate on-time) | >= 25 ns | 44.9 ns | 32.3 ns (ff_cold) | stand-in | schematic |
-| sink (code 2 mA, pad at 10% of VDD) | >= 2.2 mA | 4.15 mA | 2.76 mA (ss_hot) | CI | schematic |
-| source (code 2 mA, pad at 90% of VDD) | >= 2.2 mA | 3.53 mA | 2.46 mA (ss_cold) | CI | schematic |
-| ramp_clamp (clamp peak in the 1 us supply ramp) | <= 1 mA | 8.5 nA | 73 nA (ff_hot) | stand-in | schematic |
-| ramp_glitch (pad glitch in the ramp, 10 pF and 1 MOhm) | <= 180 mV | 129 mV | 145 mV (ff_hot) | stand-in | schematic |
-| idd (static current, tristate, pad at VSS) | <= 150 nA (tt) | 0.61 nA | - | CI | schematic |
-| codes_typ (least measured/rated current over ten cases) | >= 1.1 (tt) | 1.446 (source, 24 mA) | - | CI | schematic |
-| func (bit errors, PRBS-7 at 20 Mb/s with OE low bits) | 0 | 0 | 0 (all five) | CI | schematic |
-| ps_ton_mismatch (stretch: mean - 3 sigma, 30 samples) | >= 20 ns | 108.8 ns | - | CI | schematic |
-| idd_ff_hot (stretch) | <= 1 uA | - | 60.9 nA (ff_hot) | CI | schematic |
-| ps_rail, nd_rail (project rows: stress rail over the whole 1 us) | <= 3 V | 1.98 V, 2.07 V | 2.04 V (ss_hot), 2.13 V (ss_cold) | stand-in | schematic |
+| ps_ton (PS zap, code 2 mA, least unused NMOS gate on-time) | >= 25 ns | 112.1 ns | 106.3 ns (ff_hot) | CI | extracted |
+| ps_share (least/most NMOS finger current per um at the peak) | >= 0.6 | 0.936 | 0.927 (ff_cold) | CI | extracted |
+| core_ton (the same on-time, core configuration: tt, ss_cold, ff_hot) | >= 25 ns | 112.1 ns | 106.3 ns (ff_hot) | core | extracted |
+| nd_ton (ND zap, code 2 mA, least unused PMOS gate on-time) | >= 25 ns | 49.2 ns | 38.3 ns (ff_cold) | CI | schematic (PMOS half) |
+| sink (code 2 mA, pad at 10% of VDD) | >= 2.2 mA | 4.16 mA | 2.77 mA (ss_hot) | CI | extracted |
+| source (code 2 mA, pad at 90% of VDD) | >= 2.2 mA | 3.54 mA | 2.46 mA (ss_cold) | CI | extracted |
+| ramp_clamp (clamp peak in the 1 us supply ramp) | <= 1 mA | 8.6 nA | 0.16 uA (ff_hot_rc_high) | CI | extracted |
+| ramp_glitch (pad glitch in the ramp, 10 pF and 1 MOhm) | <= 180 mV | 133.6 mV | 152.1 mV (ff_hot) | CI | extracted |
+| idd (static current, tristate, pad at VSS) | <= 150 nA (tt) | 0.69 nA | - | CI | extracted |
+| held_idd (project row: pad driven and held, codes 2 and 24, A at both levels) | <= 150 nA (tt) | 0.80 nA (first build 48 uA) | - | CI | extracted |
+| codes_typ (least measured/rated current over ten cases) | >= 1.1 (tt) | 1.447 | - | CI | extracted |
+| func (bit errors, PRBS-7 at 20 Mb/s with OE low bits) | 0 | 0 | 0 (all six) | CI | extracted |
+| ps_rail, nd_rail (project rows: stress rail over the whole 1 us) | <= 3 V | 1.95 V, 2.14 V | 2.01 V, 2.23 V (ss_cold) | CI | extracted |
+| ramp_glitch_rc_high (project row, the mended crossing of B-2) | <= 180 mV | - | 150.4 mV (ff_hot_rc_high) | CI | extracted |
+| ps_ton_mismatch (stretch: mean - 3 sigma, 30 samples at tt) | >= 20 ns | 109.4 ns | - | CI | extracted |
+| idd_ff_hot, held_idd_ff_hot (stretch) | <= 1 uA | - | 66.8 nA, 68.0 nA (ff_hot) | CI | extracted |
 | model_ton | <= 15% | not built | | | |
 | logic and flow rows | | not built | | | |
 
-Printed beside the rows (same runs, tt): HBM peak 0.310 A in the PS zap; pad peak 2.65 V (PS) and
-3.40 V (ND); the keepers NDF and PDF stay off for the whole 1 us of each zap; ready times after the
-ramp 3.07 us (NMOS side) and 1.53 us (PMOS side), the longest 3.45 us and 1.76 us at ss_hot; A to
-pad at code 2 mA into 10 pF and 10 kOhm 3.6 ns (rise and fall); OE to pad enabled 1.5 ns (code 2) and
-1.0 ns (code 24); NFOOT bounce 95 mV and PHEAD bounce 97 mV on a 24 mA edge (121 mV and 126 mV at ff_hot). The HBM source into a
-short (plain ngspice, `tests/test_hbm.py`): peak 0.312 A, rise 6.1 ns, decay 150 ns, inside
-JS-001's window at 500 V (0.30-0.37 A, 2-10 ns, 130-170 ns).
+Drawn core (core run): DRC clean (KLayout deck and Magic), LVS match (56 devices, 11 ports); 94.05 x 154.91 um (14,569 um2); 379 fF of extracted wiring. The
+planted faults are caught: the layout fault (gate contacts left off in the script) by LVS in the
+core run, the circuit fault (G1's coupling capacitor returned to VDD) by nd_ton in CI.
+
+Mismatch (`make mc`, 30 fixed-seed samples at tt, schematic at the time of the run, before the
+PMOS repair): zap_ps ton_ns mean 110.88 ns, sigma 0.54 ns, least 109.52 ns, mean - 3 sigma
+109.25 ns; share mean 0.892, sigma 0.021, least 0.844, mean - 3 sigma 0.828; zap_nd ton_ns mean
+44.80 ns, sigma 0.26 ns, least 44.05 ns, mean - 3 sigma 44.03 ns. In CI on the repaired cell
+(extracted core): ps_ton 109.8-113.4 ns (mean - 3 sigma 109.4 ns), share 0.882-0.959, nd_ton 47.1-50.9 ns.
+
+Crossings (run outside CI, every bench at ss 0 C 1.98 V, ff 70 C 1.62 V, ff 70 C and 0 C with high
+res and cap, ss 0 C and 70 C with low res and cap; table and commands in doc/design-notes.md,
+"Crossings"): every row met; lowest nd_ton 32.1 ns (ss, 0 C, low res and cap), highest glitch
+152.1 mV (ff, 70 C, 1.62 V), 150.3 mV at the first build's miss (ff, 70 C, high res and cap: 239 mV
+before the repair).
+
+Printed beside the rows (CI, tt): HBM peak 0.310 A; pad peak 2.69 V (PS) and 3.51 V (ND); both keepers off for the whole 1 us of each zap; ready times after the supply ramp to the corner's own supply (drive bench, B-8) 3.6 us (NMOS side) and 1.58 us (PMOS side), the longest 4.83 us and 1.89 us at ss_hot; A to pad at code 2 mA into 10 pF and 10 kOhm 3.6 ns; OE to pad enabled 1.5 ns (code 2) and 1.0 ns (code 24); NFOOT and PHEAD bounce on a 24 mA edge 97 and 96 mV (122 and 124 mV at ff_hot); largest unused-gate kick on a pad edge 94 mV (NMOS) and 7.5 mV (PMOS) at code 2. The HBM source into a short (plain ngspice,
+`tests/test_hbm.py`): peak 0.312 A, rise 6.1 ns, decay 150 ns, inside JS-001's window at 500 V
+(0.30-0.37 A, 2-10 ns, 130-170 ns).
 
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine with the tools below:
 
-    make typ     # the whole cell at typical: codes, drive, both zaps, ramp, idle, func, one table
+    make typ     # the whole cell at typical: codes, drive, both zaps, ramp, idle, held, func
     make test    # pytest, then `signoff run` on every configuration in signoff/, then the pending list
 
 Other targets: `make zap MODE=PS|ND CODE=2|4|8|12|24 CORNER=tt|ss|ff TEMP=0|27|70` (one stress case
 at one of the five locked corners: tt 27, ss 0, ss 70, ff 0, ff 70), `make drive CODE=n`,
-`make tables` (device tables of every corner under build/tables), `make sizes` (first-cut sizes with
-their reasons, and the model-bin check of every transistor), `make cases` (both zaps with A = OE = 1
-and with A = 0, OE = 1). A bad argument stops with one line naming the allowed values. `.ci/run` is
-the CI entry: it installs what the project uses and runs `make test`.
+`make layout extract` (the drawn NMOS core by `layout/laidra_ncore.py`, then DRC, LVS and C-only
+extraction through signoff), `make mc` (the fixed-seed mismatch run), `make tables` (device tables
+of every corner under build/tables), `make sizes` (first-cut sizes with their reasons, and the
+model-bin check of every transistor), `make cases` (both zaps with A = OE = 1 and with A = 0,
+OE = 1). A bad argument stops with one line naming the allowed values. Every target that simulates
+makes the core's GDS first. `.ci/run` is the CI entry: it installs what the project uses and runs
+`make test`.
 
 Required tools: **`signoff`**, the project's sign-off command, which is installed and tested on the
-machine and is not part of this repository; ngspice (45); Python 3.11 with pytest; the SKY130 kit
-under `$PDK_ROOT`. `signoff run`'s last line decides: only **SIGNOFF PASS** is signed off; SIGNOFF
-OPEN means that everything that failed is on the pending list, `signoff/pending`, which
-`make test` prints.
+machine and is not part of this repository; ngspice (45); Python 3.11 with pytest and gdstk (from
+PyPI, `.ci/requirements.txt`); the klayout module in `$PYTHON_EXE` for the layout's PNG; Magic and
+netgen (used by signoff); the SKY130 kit under `$PDK_ROOT`. `signoff run`'s last line decides: only
+**SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the pending
+list, `signoff/pending`, which `make test` prints.
 
 ## Repository
 
-- `ip/` one block a file, hand-written SPICE with the reason for each size beside the device.
-- `benches/` plain ngspice decks (`zap_ps`, `zap_nd`, `drive`, `codes`, `ramp`, `idle`, `func`), the
-  HBM source `hbm.inc`, and the func stimulus `func_stim.inc` (generated by
-  `python3 -m laidra.func_pattern`).
+- `ip/` one block a file, hand-written SPICE with the reason for each size beside the device;
+  `laidra_ncore` (laidra_nout and laidra_dfgn) is the drawn core's LVS reference.
+- `layout/laidra_ncore.py` the gdstk script of the drawn core (GDS under build/, never committed;
+  it also writes `doc/laidra_ncore.png`).
+- `benches/` plain ngspice decks (`zap_ps`, `zap_nd`, `drive`, `codes`, `ramp`, `idle`, `held`,
+  `func`), the HBM source `hbm.inc`, the code ties `code_pins.inc`, and the func stimulus
+  `func_stim.inc` (generated by `python3 -m laidra.func_pattern`).
 - `laidra/` Python: device tables, sizing, the benches' post scripts and measurements, the func
-  pattern.
-- `signoff/` the configuration `laidra.toml`, the locked limits `laidra.limits.toml` (a copy of the
-  lock, never edited here) and `pending`.
-- `tests/` pytest: measurements, posts, pattern, HBM source window, sizing.
-- `docs/` `review.md` (the review table), `design-notes.md` (each design failure, cause and fix).
+  pattern, the mismatch summary.
+- `signoff/` the configurations `laidra.toml` and `laidra_ncore.toml`, the locked limits (copies of
+  the lock, never edited here) and `pending`.
+- `tests/` pytest: measurements, posts, pattern, HBM source window, sizing, mismatch summary;
+  `tests/faults/` the planted faults (patches applied by signoff to a copy).
+- `doc/` `design_review.rst` (the review table), `design-notes.md` (each design failure, cause and
+  fix), `laidra_ncore.png`.

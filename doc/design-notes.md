@@ -127,12 +127,149 @@ the PS zap PG is held near VSS while VDD rises, so the pfet fingers conduct from
 to 15 mA a finger at tt); the pad peak falls from 3.04 to 2.65 V and the NMOS share from 0.967 to
 0.914 at tt (row 0.6).
 
+## Held pad and the switched bleeders (review of the first build, B-1, B-6, B-7)
+
+16a. **Held pad low: 1.8 uA at code 2 (tt) from the NMOS bleeders.** Each 1.1 MOhm bleeder drew
+    VDD/R from a gate net driven high. Fix: an nfet 1/0.15 um switch in series with each bleeder,
+    its gate PDF through two minimum inverters inside laidra_nout (so PDF carries one minimum gate,
+    B-6). PDF is high in the ramp and in both zaps, low once ready. Held low at code 2: 0.72 nA;
+    zap_ps and ramp unchanged at tt (ps_ton 110.7 ns, share 0.903, glitch 128.9 mV; schematic,
+    `signoff sim signoff/laidra.toml zap_ps|ramp|held --corner tt`).
+
+17. **Held pad: 4.0 uA at code 2 and 48 uA at code 24 (tt), pad held high.** The fixed 450 kOhm PG
+    bleeders drew VDD/R from every finger driven on. Fix: each group's bleeders reach VDD through
+    a pfet switch (5 um a finger, L 0.18 um) whose gate swg is low only before ready with the clamp
+    off: a NOR of NDF and the clamp gate CG (a new port of laidra_clamp), then an inverter with an
+    8 um nfet. Once ready (NDF high) and in both zaps (clamp gate high) the bleeders are off, so
+    they no longer set nd_ton and shrink to 100 um (about 110 kOhm); the 10 x 10 um MIM capacitor
+    from PG to VSS became a 6 x 5 um nfet MOS capacitor (note 20). Held current 0.80 nA at tt,
+    68 nA at ff_hot (stretch 1 uA); ramp glitch 126-152 mV over the five corners and 150 mV at the
+    crossing of B-2 (first build 239 mV); nd_ton 38-72 ns over the five corners, 32 ns at the
+    slowest crossing.
+18. **Series switches on the 450 kOhm bleeders could not conduct low in the ramp** (first attempt).
+    The review's trial (pfet 2/0.18 um a bleeder from a buffered NDF) gave 177 mV at tt, 276 mV at
+    ff_hot and 495 mV at the crossing. Repeated on scratch copies, with one shared pfet gated by
+    the clamp gate in series with one a group gated by NDF through two minimum inverters and the
+    MIM kept: 583 mV at the crossing (ff, 70 C, high R and C) with 2 um a finger and 450 kOhm,
+    325 and 338 mV with 10 and 30 um a finger and 100 kOhm. Cause: below VDD 0.7 V the minimum
+    inverter cannot hold the switch gates low against their own capacitance to VDD (the n-well and
+    the channel): the buffered NDF sat at 0.49 V with VDD at 0.61 V, so the switches were off
+    where the glitch forms.
+19. **A stronger switch-gate driver was not enough with a linear capacitor** (second attempt). One
+    switch a group, gated by a NOR of NDF and the clamp gate through an inverter (2 um nfet), 10 um
+    a finger, 100 kOhm, MIM 10 x 10 um: 264 mV at the crossing, 213 mV at ss_hot, 165 mV at tt; a
+    10 or 30 um inverter nfet gave 218-324 mV (its larger gate then lags the NOR). Cause: with a
+    linear capacitor to VSS a PG net rises with only a quarter of VDD until a switch conducts
+    (PG 0.44 V short of VDD at VDD 0.6 V); the fingers (W/L about 480 each) conduct once VDD - PG
+    passes 0.35-0.45 V, at VDD 0.45-0.6 V, where no enhancement switch has drive yet.
+20. **The coupling capacitor became an nfet MOS capacitor** (third attempt, kept). While PG is under
+    the nfet threshold (the ramp's first 0.5-0.7 V) the capacitor is depleted and PG follows VDD
+    through the fingers' own gate capacitance; by the time it inverts the switch has drive. In the
+    ND zap it inverts once PG - VSS passes the threshold and then holds PG about 1 V above the
+    falling VSS, so a finger's source-gate voltage is about the rail less 1 V, held (the bleeder is
+    off) until the clamp's trigger times out. Sweep (switched bleeders of 100 kOhm; nd_ton at
+    ss_cold / glitch at the crossing): 4 x 5 um: 2.2 ns, the first interval broken (source-gate
+    voltage 0.96-1.02 V against 0.94 V) / 137 mV; 6 x 5 um: 42.4 ns / 151 mV, 143 mV with the 8 um
+    inverter nfet (chosen); 8 x 5 um: 169 mV; 10 x 5 um: 55.4 ns / 191 mV. A MIM kept beside it
+    (5 x 5 or 7 x 7 um with a 3 x 5 or 5 x 5 um MOS capacitor) gave 158-223 mV: every femtofarad of
+    linear capacitance to VSS costs glitch in the ramp's first 0.6 V.
+21. **The switch-gate NOR leaked 29 nA at ff_hot** (idle 96 nA there against 67 nA before): its NDF
+    pfet at L 0.15 um is off once ready with the full supply across it. Fix: that pfet at L 0.2 um
+    (idle 67 nA at ff_hot). Its CG pfet stays at L 0.15 um: the clamp gate sits 0.1-0.2 V up early
+    in the ramp, and at L 0.2 um the crossing's glitch rose from 151 to 175 mV; it never carries
+    leakage, since the NDF pfet in series is off once ready.
+22. **nd_ton at ss ends with the clamp's trigger.** When the trigger times out (about 42 ns at
+    ss_cold, 32 ns at ss, 0 C with low poly resistance) the clamp gate is released above the rail,
+    the clamp conducts harder, the rail falls from 1.9 to 1.2-1.5 V and the fingers' source-gate
+    voltage (about the rail less 1 V) falls under threshold: nd_ton 40.6 ns (ss_cold) and 32.1 ns
+    (ss, 0 C, low R and C; the first build gave 30.9 ns there). A 10 x 5 um capacitor would add
+    about 13 ns there at 40 mV more glitch.
+
+Figures in notes 17-22 are from the schematic PMOS half with the extracted NMOS core
+(`signoff sim signoff/laidra.toml BENCH --corner C`, and `signoff sim build/crossings.toml` for the
+crossings); sweep points come from scratch copies of laidra_pout that are not kept.
+
+## Drawn NMOS core
+
+23. **Equal gate routes do not fit a straight MIM row.** Twelve 6 x 6 um MIMs need a 7.6 um pitch
+    (capm, its met3 surround and Magic's 1.34 um from capm to other met3): 91 um over a 20.7 um
+    finger row, so straight routes would differ by up to 33 um. Fix: each MIM sits lower by its
+    route's horizontal run (a chevron), so every route is the same length of met2 under the PAD
+    plate; each bleeder and switch stands on its own MIM, the right half mirrored. Extracted
+    wiring 12.7-15.7 fF a finger, 5.7-6.0 fF of it to PAD (`signoff run signoff/laidra_ncore.toml`).
+24. **psdm spacing at the bleeder switches.** KLayout psdm.1 flagged 12 places (0.375 um against
+    0.38 um). Fix: the switch row 0.1 um up.
+25. **LVS refused the estimated wire loads** (cw_pad, cw_nbl, cw_mr1: ideal capacitors). Fix:
+    removed from the drawn blocks; the C-only extraction replaces them (379 fF in the core).
+26. **The share probes named schematic devices**, which the flat extraction does not have ("no
+    such vector id0"). Fix: `python3 -m laidra.post fingers`, run by the deck before the
+    transient, finds the 12 fingers in the run's netlist by their terminals (gate NG0..NG4, PAD on
+    drain or source, W 20) and writes their probe names.
+27. **A `save` inside a sourced ngspice script does not take**, and a `source` clears earlier
+    saves: the finger currents kept their last value only and the share came from leakage (0.990
+    at tt). Fix: the script only sets the names, the deck saves after sourcing it, and the post
+    script refuses a finger current that is constant over the run. Extracted share 0.936 at tt.
+28. **ngspice's `shell cmd > file` redirects ngspice's own output**, so the file stayed empty. Fix:
+    the probe script writes its file itself.
+29. **Junction areas follow the drawing.** Finger drain 17.7 um2 (was 16), source 10 um2 (was
+    5.8); the others likewise. Schematic at tt with them: ps_ton 108.3 ns, share 0.919.
+
+## Benches
+
+30. **The mismatch summary had no samples to read.** A 3sigma row keeps only its statistic in
+    spec/values.csv, and a bench run only through `--samples` goes under a nameless row that is
+    not written there. Fix: stretch rows with samples = 30 for each summarised figure (ps_ton_mc,
+    ps_share_mc, nd_ton_mc); `make mc` summarises them with `laidra.mc`.
+31. **The func inverter's parameter was named m** (B-11): ngspice warned that m on a .subckt line
+    overrides the multiplier; the value was taken as the parameter only (0.563 mA with m=2 and with
+    size=2 in a scratch check). Fix: the parameter is `size`; func figures moved 20 ps or less.
+32. **A circuit fault on the PMOS keeper went uncaught.** MC2's plates returned to VSS left
+    nd_ton at 49.2 ns (tt): Mdp1's own 200 um gate holds PDF at VDD in the ND zap. The planted
+    circuit fault is therefore G1's coupling capacitor returned to VDD (nd_ton 1.2 ns at tt).
+
+33. **`make sizes` still prints the first build's PMOS bleeder** (a 100 ns time constant, about
+    450 kOhm, and a 10 x 10 um MIM), not the switched 110 kOhm bleeder and the MOS capacitor now
+    drawn; its test reads that line. Not mended yet; the block file and its runs are what stands.
+    The block files laidra_dfgn, laidra_dfgp and laidra_predrv still carry sweep history in their
+    headers, which belongs in these notes.
+
+## Crossings (review of the first build, B-2)
+
+Every bench once at each crossing, through a scratch configuration that includes the lock's copy
+and adds the corners (`signoff sim build/crossings.toml BENCH --corner X`), on the repaired cell
+(extracted NMOS core, the rest schematic). Columns: ss 0 C 1.98 V high RC; ff 70 C 1.62 V low RC;
+ff 70 C 1.98 V high RC; ff 0 C 1.98 V high RC; ss 0 C 1.62 V low RC; ss 70 C 1.62 V low RC.
+
+| figure | ss 0C 1.98V | ff 70C 1.62V | ff 70C hi RC | ff 0C hi RC | ss 0C lo RC | ss 70C lo RC |
+|---|---|---|---|---|---|---|
+| nd_ton ns | 40.64 | 71.63 | 76.29 | 45.15 | 32.08 | 58.15 |
+| nd_rail V | 2.225 | 2.031 | 2.029 | 2.061 | 2.228 | 2.206 |
+| ps_ton ns | 115.3 | 106.3 | 134.0 | 146.3 | 89.8 | 91.2 |
+| ps_share | 0.927 | 0.943 | 0.960 | 0.952 | 0.899 | 0.921 |
+| ps_rail V | 2.013 | 1.889 | 1.866 | 1.847 | 2.037 | 2.039 |
+| ramp glitch mV | 132.5 | 152.1 | 150.3 | 124.3 | 134.3 | 146.9 |
+| ramp clamp mA | 1.4e-6 | 7.4e-5 | 1.6e-4 | 5.2e-6 | 5.0e-7 | 2.6e-5 |
+| held / idle nA | 0.72 / 0.58 | 38.7 / 37.8 | 68.0 / 66.8 | 1.86 / 1.73 | 0.48 / 0.24 | 2.19 / 2.02 |
+| sink / source mA | 4.90 / 4.11 | 3.19 / 2.98 | 4.37 / 4.59 | 6.13 / 4.77 | 3.31 / 2.46 | 2.77 / 2.51 |
+| func errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| codes ratio | 1.67 | 1.23 | 1.83 | 1.88 | 1.05 | 1.06 |
+
+The zap benches take no supply, so the 1.98 V ss case equals ss_cold there. The first build's ramp
+glitch at the same crossings: 131.9, 145.1, 238.8, 121.8, 133.7 and 137.9 mV. The codes ratio is a
+tt-only row; at ss it is printed, not judged. The share row was rerun after the probe repair (note
+27); the other figures of the zaps do not use the probes. The mended case (ff, 70 C, high RC) is
+the project corner ff_hot_rc_high with the row ramp_glitch_rc_high in `signoff/laidra.toml`.
+Lowest margins: nd_ton 32.1 ns at ss, 0 C, low RC (note 22); glitch 152 mV at ff_hot.
+
 ## Departures from the plan
 
-- **PMOS coupling capacitor from PG to VSS**, not from the pad (note 14); `laidra_pout` has a VSS
-  port for it (`PAD VDD PG0..PG4 VSS`).
-- **Bleeder time constants**: about 130 ns on the NMOS gate nets (note 7) and about 100 ns on the
-  PMOS ones (note 14), not 200-300 ns; the on-times keep a margin over the 25 ns rows.
+- **PMOS coupling capacitor**: an nfet MOS capacitor from PG to VSS (6 x 5 um a finger), not a
+  MIM from the pad (notes 14, 20); `laidra_pout` has a VSS port for it.
+- **PMOS bleeders switched, not time constants**: 100 um of res_high_po a finger behind a group
+  switch, off once ready and in both zaps; the on-time no longer depends on them (note 17).
+- **laidra_pout takes NDF and the clamp gate CG**; laidra_clamp exposes its gate as port CG.
+- **NMOS bleeder time constant** about 130 ns (note 7), not 200-300 ns; the on-time keeps a margin
+  over the 25 ns row. Its switch is gated by a buffered PDF inside laidra_nout (note 16a).
 - **Per-finger bleeders and coupling capacitors** instead of per-group ones scaled with finger
   count (note 4): every gate net is then the same, which equalises the groups without relying on
   the forced-off pull-downs.
