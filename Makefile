@@ -8,6 +8,11 @@
 #   make tables     device tables at every corner (build/tables)
 #   make sizes      first-cut sizes from the tables, and the model-bin check of every transistor
 #   make cases      both zaps with A = OE = 1 and with A = 0, OE = 1 (DR-5)
+#   make model CORNER=ff TEMP=70 CODE=2   the model's on-time and share at one lock corner
+#   make sweep-mr1, make sweep-mc1        the model's on-time against MR1 length and MC1 area
+#   make logic      the decode's SystemVerilog in its Icarus bench and reset test
+#   make flow       the decode through the kit's stock OpenROAD flow, slack at slow and fast
+#   make datasheet-plots, make padcap     the datasheet's curves and pad capacitance
 #   make test       pytest, then `signoff run` on every configuration in signoff/, then the
 #                   pending list
 # Every simulation goes through `signoff sim`, one thread an ngspice run, results under build/;
@@ -119,3 +124,51 @@ $(GDS): layout/laidra_ncore.py
 
 extract:
 	signoff run signoff/laidra_ncore.toml --only drc,lvs,pex -j 1
+
+# make logic: the decode's SystemVerilog in its self-checking bench and reset test (Icarus),
+#             build/logic; prints failures and unknown
+# make flow:  the decode through the kit's stock OpenROAD flow (FLOW_HOME, sky130hd, two cores),
+#             OpenSTA at the slow and fast corners and the gate netlist in the same bench, build/flow;
+#             prints violations, setup_slack_ns, hold_slack_ns, netlist_failures, netlist_unknown
+.PHONY: logic flow
+logic:
+	SIGNOFF_DIR=$(OUT)/logic bash tb/run.sh
+
+flow:
+	SIGNOFF_DIR=$(OUT)/flow bash flow/run.sh
+
+# make datasheet-plots: the datasheet's curves from fresh runs under build/plots (never committed):
+#   doc/ps_gates.png     both zaps at tt, code 2 mA (zap_ps on the extracted NMOS core)
+#   doc/drive_codes.png  drive at codes 2, 4, 8, 12 and 24 mA at the five locked corners
+# make padcap: the tristate pad's capacitance at VDD/2 (benches/padcap.sp) at the five locked
+#   corners (CI runs it too, for the stretch row cpad)
+DS_PLOTS := $(OUT)/plots
+DS_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+.PHONY: datasheet-plots padcap
+datasheet-plots: $(GDS)
+	signoff sim $(CONFIG) zap_ps --corner tt --samples 0 -j 1 --out $(DS_PLOTS)/zap_ps_tt
+	signoff sim $(CONFIG) zap_nd --corner tt --samples 0 -j 1 --out $(DS_PLOTS)/zap_nd_tt
+	signoff sim $(CONFIG) drive --corner $(DS_CORNERS) --at code=2,4,8,12,24 --samples 0 -j $(J) \
+	  --out $(DS_PLOTS)/drive
+	$(PYTHON) -m laidra.plots gates --ps $(DS_PLOTS)/zap_ps_tt --nd $(DS_PLOTS)/zap_nd_tt \
+	  --out doc/ps_gates.png
+	$(PYTHON) -m laidra.plots drive --values $(DS_PLOTS)/drive/spec/values.csv --out doc/drive_codes.png
+
+padcap: $(GDS)
+	signoff sim $(CONFIG) padcap --corner $(DS_CORNERS) --samples 0 -j $(J) --out $(DS_PLOTS)/padcap
+
+# make sweep-mr1, make sweep-mc1: the model's NMOS on-time against MR1's length (whole 20 um
+# segments, 1 to 6) and MC1's area (0.25x to 4x of 8 x 8 um) over every code and lock corner, its
+# block runs made at each corner through signoff (LAIDRA_MODEL_CONFIG names another configuration
+# holding the model bench), with transistor spot checks at tt (schematic zap_ps, MR1 and MC1
+# changed in a copy of ip/ under build/); results, failures too, in doc/ as CSV and PNG
+# make model CORNER=ff TEMP=70 CODE=2: the model's on-time and share at one lock corner
+.PHONY: sweep-mr1 sweep-mc1 model
+sweep-mr1: $(GDS)
+	$(PYTHON) -m laidra.model sweep mr1 doc/sweep_mr1.csv doc/sweep_mr1.png -j 3
+
+sweep-mc1: $(GDS)
+	$(PYTHON) -m laidra.model sweep mc1 doc/sweep_mc1.csv doc/sweep_mc1.png -j 3
+
+model: $(GDS)
+	$(PYTHON) -m laidra.model ontime --corner $(CORNER) --temp $(TEMP) --code $(CODE)

@@ -1,0 +1,58 @@
+* padcap: small-signal capacitance of the Laidra pad, tristate (OE = 0, A = 0, code 2 mA), at VDD/2.
+* VDD ramps from 0 in 1 us through 1 Ohm; A, OE and the code pins are tied to VSS through 1 kOhm
+* (the core's driver and the chip's ties). A bench source holds the pad at VDD/2 - 50 mV through
+* 1 kOhm (it follows the supply ramp, so the pad diodes never conduct) until 12 us, long after the
+* ready time (about 4 us at tt, 5 us at ss: NDF charges through MR1). It then ramps the source up
+* by 100 mV in 200 ns and back down in 200 ns (0.5 V/us). Over the settled middle of each slope
+* (1 kOhm times a few pF settles in nanoseconds) the deck averages the current into the pad and
+* takes the pad's own slope; the difference of the two halves cancels the pad's leakage:
+*   C = (I_up - I_down) / (dV/dt_up - dV/dt_down).
+* Prints cpad_pf, the pad's slopes and currents, and NDF and PDF just before the ramp; cpad_pf is
+* printed only when the cell is ready (NDF >= VDD - 0.2 V, PDF <= 0.2 V), else the figure is missing.
+.include ../ip/laidra_pad.spice
+.csparam vdd_c = {vdd}
+XDUT PAD A OE DS0 DS1 DS2 VDD 0 laidra_pad
+* supply: 1 us ramp through 1 Ohm
+Vsup sup 0 pwl(0 0 1u {vdd})
+Rsup sup VDD 1
+* A, OE and the code pins (DS2 DS1 DS0 = 000) to VSS through 1 kOhm
+Ra A 0 1k
+Roe OE 0 1k
+Rds0 DS0 0 1k
+Rds1 DS1 0 1k
+Rds2 DS2 0 1k
+* the pad's source: VDD/2 - 50 mV, then up 100 mV in 200 ns and down again, through 1 kOhm and
+* a meter (current into the pad)
+Vs src 0 pwl(0 0 1u {vdd/2-0.05} 12u {vdd/2-0.05} 12.2u {vdd/2+0.05} 12.4u {vdd/2-0.05}
++ 12.5u {vdd/2-0.05})
+Rs src pm 1k
+Vmeter pm PAD 0
+.control
+set num_threads=1
+save v(PAD) i(Vmeter) v(VDD) v(xdut.ndf) v(xdut.pdf)
+tran 1n 12.5u 0 5n
+meas tran ndf_v find v(xdut.ndf) at=11.99u
+meas tran pdf_v find v(xdut.pdf) at=11.99u
+* settled middle of each slope: 50-190 ns after each corner
+meas tran vu0 find v(PAD) at=12.05u
+meas tran vu1 find v(PAD) at=12.19u
+meas tran vd0 find v(PAD) at=12.25u
+meas tran vd1 find v(PAD) at=12.39u
+meas tran iu avg i(Vmeter) from=12.05u to=12.19u
+meas tran id avg i(Vmeter) from=12.25u to=12.39u
+let su_v_per_us = (vu1 - vu0) / 0.14
+let sd_v_per_us = (vd1 - vd0) / 0.14
+let iu_ua = iu * 1e6
+let id_ua = id * 1e6
+print ndf_v pdf_v su_v_per_us sd_v_per_us iu_ua id_ua
+* guard: a cell that is not ready, or a pad that did not follow the source, gives no figure
+let ready = (ndf_v gt (vdd_c - 0.2)) & (pdf_v lt 0.2)
+let moving = (su_v_per_us gt 0.25) & (sd_v_per_us lt -0.25)
+if ready & moving
+  let cpad_pf = (iu - id) / ((su_v_per_us - sd_v_per_us) * 1e6) * 1e12
+  print cpad_pf
+else
+  echo "padcap: cell not ready or pad not following the source; no figure"
+end
+.endc
+.end

@@ -230,8 +230,16 @@ crossings); sweep points come from scratch copies of laidra_pout that are not ke
 33. **`make sizes` still prints the first build's PMOS bleeder** (a 100 ns time constant, about
     450 kOhm, and a 10 x 10 um MIM), not the switched 110 kOhm bleeder and the MOS capacitor now
     drawn; its test reads that line. Not mended yet; the block file and its runs are what stands.
-    The block files laidra_dfgn, laidra_dfgp and laidra_predrv still carry sweep history in their
-    headers, which belongs in these notes.
+    The sweep history that laidra_dfgn and laidra_dfgp carried in their headers is now in note 34,
+    and the headers give the short reasons only.
+34. **Keeper holds of the first cut, as block runs** (moved here from the block files). MR1 (two
+    pfet 0.5/20 segments) against MC1 (8 x 8 um): a 3 V rail stepped from rest in 5 ns held NDF
+    under the corner's finger threshold for 164 ns (tt), 169 ns (ss, 0 C), 166 ns (ff, 70 C) and
+    128 ns (ff, 0 C, against the lower 70 C threshold). MR2 (four nfet 1.0/20 segments) against MC2
+    with Mdp1 at 200 um (VSS stepped to -3 V in 5 ns, PHEAD loaded by 1 pF): 108 ns (tt), 106 ns
+    (ss, 0 C), 135 ns (ss, 70 C), 90 ns (ff, 0 C), 115 ns (ff, 70 C); Mdp1 at 60 um gave 91, 89,
+    114, 75 and 96 ns, since Mdp1's own gate adds to MC2 on PDF. All against the 40 ns budget of
+    DR-3; in the zaps the rail stays near 2 V and both keepers hold for the whole 1 us run.
 
 ## Crossings (review of the first build, B-2)
 

@@ -1,0 +1,419 @@
+# Laidra: datasheet
+
+Laidra is a 1.8 V output pad cell on SKY130 (nfet_01v8 and pfet_01v8 only) for the sensor hub of a
+battery-powered wearable patch. It drives its pad from twelve nfet and twelve pfet fingers in five
+groups (1, 1, 2, 2 and 6 fingers), which static code pins select for 2, 4, 8, 12 or 24 mA; OE = 0
+leaves the pad high-impedance. Under an electrostatic discharge the fingers that the code leaves
+unused still conduct: the devices that hold their gates off (Mdn1 for the NMOS fingers, Mdp1 for the
+PMOS fingers) are themselves held off for tens of nanoseconds by a dynamic-floating-gate RC network
+(MR1 and MC1, MR2 and MC2), so every unused gate floats and is coupled on with the used ones. A 2 mA
+setting thus turns on its whole output stage in a PS-mode (pad positive, VSS grounded) or ND-mode
+(pad negative, VDD grounded) discharge, as a 24 mA setting does. An RC-triggered power clamp between
+VDD and VSS completes the cell. The block diagram is in the project's README.
+
+ngspice models no snapback, so this datasheet states gate timing and channel current sharing under
+a 500 V human-body-model discharge, never a kV rating (see "Limits of the claim").
+
+## Runs and views
+
+Every figure below names the run that made it and its view.
+
+| run | what it is |
+|---|---|
+| CI | `signoff run signoff/laidra.toml`, clean clone, 2026-12-23 (five locked corners and the project corner ff_hot_rc_high; mismatch at tt) |
+| CI core | `signoff run signoff/laidra_ncore.toml` in the same CI run: DRC, LVS and C-only extraction of the drawn NMOS core, and its on-time row at tt, ss_cold and ff_hot |
+| plots | `make datasheet-plots J=2` (2026-12-23): `signoff sim signoff/laidra.toml zap_ps --corner tt --samples 0 -j 1 --out build/plots/zap_ps_tt`, the same for zap_nd (`--out build/plots/zap_nd_tt`), and `signoff sim signoff/laidra.toml drive --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at code=2,4,8,12,24 --samples 0 -j 2 --out build/plots/drive` |
+| padcap | `make padcap J=2` (2026-12-23): `signoff sim build/plots/padcap.toml padcap --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out build/plots/padcap`, where build/plots/padcap.toml is signoff/laidra.toml with the bench `benches/padcap.sp` added |
+| static | `signoff sim signoff/laidra.toml idle held --corner ss_cold,ss_hot,ff_cold --samples 0 -j 1 --out build/plots/static` (2026-12-23): the static currents at the corners where CI does not run them |
+
+Views. **Extracted**: the NMOS core `laidra_ncore` (the twelve nfet fingers with their coupling
+capacitors and switched bleeders, MR1, MC1, Mdn1) as its C-only extraction, with every other block
+as schematic kit transistors, kit resistors and capacitors and estimated wire loads. Every run above
+uses that netlist (signoff's tables call it "schematic" because the other blocks are). A figure
+that depends on the PMOS half alone (the ND zap) is marked **schematic (PMOS half)**: that half is
+not drawn.
+
+Corners (process, supply, temperature, passives): tt 1.8 V 27 C; ss_cold 1.62 V 0 C; ss_hot 1.62 V
+70 C; ff_cold 1.98 V 0 C; ff_hot 1.98 V 70 C (slow corners with high, fast with low poly resistance
+and capacitance). ff_hot_rc_high (ff, 1.98 V, 70 C, high resistance and capacitance) is a project
+corner found outside CI and kept as a row.
+
+## Pins
+
+Top cell `laidra_pad PAD A OE DS0 DS1 DS2 VDD VSS` (`ip/laidra_pad.spice`).
+
+| pin | direction | meaning |
+|---|---|---|
+| PAD | output (high-impedance when OE = 0) | the pad; the fingers' drain junctions are its diodes to VDD and VSS |
+| A | input | data from the core: PAD follows A while OE = 1 |
+| OE | input | output enable: 1 drives PAD, 0 turns every finger off |
+| DS0 | input, static | drive code, bit 0 |
+| DS1 | input, static | drive code, bit 1 |
+| DS2 | input, static | drive code, bit 2 |
+| VDD | supply | 1.8 V (1.62 to 1.98 V), shared with the core; floats in a PS-mode discharge |
+| VSS | supply | ground; floats in an ND-mode discharge |
+
+Every NMOS body is VSS and every PMOS body VDD. A, OE and DS0..DS2 are CMOS inputs on VDD and VSS;
+the benches drive them through 1 kOhm.
+
+## Tying the code pins
+
+Tie DS2, DS1 and DS0 to VDD (1) or VSS (0) in the chip. They are static: no trim and no register;
+a code changed while the cell drives is not characterised. Every code is legal; DS2 = 1 selects
+24 mA whatever DS1 and DS0 are. Each finger carries 2 mA at its rating; the NMOS and PMOS sides
+enable the same groups.
+
+| DS2 DS1 DS0 | drive | groups on | fingers on (each side) | unused fingers (each side) |
+|---|---|---|---|---|
+| 0 0 0 | 2 mA | G0 | 1 | 11 |
+| 0 0 1 | 4 mA | G0, G1 | 2 | 10 |
+| 0 1 0 | 8 mA | G0 to G2 | 4 | 8 |
+| 0 1 1 | 12 mA | G0 to G3 | 6 | 6 |
+| 1 x x | 24 mA | G0 to G4 | 12 | 0 |
+
+The decode is EN1 = DS0 | DS1 | DS2, EN2 = DS1 | DS2, EN3 = DS0 & DS1 | DS2, EN4 = DS2; G0 is
+always on.
+
+## Electrical characteristics
+
+Conditions: the five corners above. Supply ramped from 0 in 1 us to the corner's own supply
+through 1 Ohm; every figure after the ready time unless it says otherwise.
+
+### Drive
+
+Sink current with the pad held at 10% of VDD, source current at 90% of VDD, A low then high, OE = 1,
+each the mean over 100 ns about 12 us after the supply ramp starts, long after the ready time. Run:
+plots (drive bench, `--at code=C`); view: extracted. The code 2 mA figures are also CI's sink and
+source rows (same values).
+
+Sink (mA), pad at 0.1 VDD:
+
+| code | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 2 mA | 4.16 | 3.31 | 2.77 | 6.13 | 4.37 |
+| 4 mA | 8.31 | 6.62 | 5.54 | 12.26 | 8.74 |
+| 8 mA | 16.63 | 13.25 | 11.08 | 24.52 | 17.49 |
+| 12 mA | 24.94 | 19.87 | 16.63 | 36.78 | 26.23 |
+| 24 mA | 49.88 | 39.74 | 33.25 | 73.55 | 52.46 |
+
+Source (mA), pad at 0.9 VDD:
+
+| code | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 2 mA | 3.54 | 2.46 | 2.51 | 4.77 | 4.59 |
+| 4 mA | 6.94 | 4.85 | 4.93 | 9.31 | 8.97 |
+| 8 mA | 13.34 | 9.40 | 9.56 | 17.78 | 17.16 |
+| 12 mA | 19.28 | 13.67 | 13.91 | 25.51 | 24.67 |
+| 24 mA | 34.74 | 25.10 | 25.52 | 45.15 | 43.83 |
+
+Every code meets its rating at every corner. The least margin is the source at 24 mA at ss_cold
+(25.10 mA, 1.046 times the rating). The source current grows less than the finger count because the
+bench feeds VDD through 1 Ohm and holds the pad at 0.9 of the nominal supply: at 24 mA the supply
+drops about 35 mV of the fingers' 180 mV (tt), and the figure includes that drop. VSS has no such
+resistor, so the sink grows in step with the fingers. With 0.01 Ohm in place of the 1 Ohm the
+source at 24 mA is 43.2 mA at tt instead of 34.7 mA (a copy of the drive bench run once through
+`signoff sim` at tt, code 24 mA; not kept): the chip's own supply resistance sets what the pad
+sources at high codes. The specification's rows ask at least 2.2 mA at code 2 mA at every corner
+(least 2.77 mA sink at ss_hot, 2.46 mA source at ss_cold) and at least 1.1 times every rating at
+tt (CI's codes_typ: 1.447, the source at 24 mA).
+
+### Delays
+
+From the func bench (run: CI; view: extracted). A and OE reach the cell through two kit-size
+inverters; the pad drives 10 pF and 10 kOhm to a VDD/2 source. A to PAD: A at VDD/2 to the pad at
+VDD/2. OE to PAD, enable: OE at VDD/2 to the pad halfway from VDD/2 to its rail. OE to finger row
+off: OE at VDD/2 to the driving gate net at VDD/2. OE to PAD, disable: OE at VDD/2 to the pad 10%
+off its rail (set by the 10 kOhm and 10 pF load, not by the cell). All in ns.
+
+| delay | code | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| A to PAD, rising | 2 mA | 3.60 | 5.48 | 5.43 | 2.55 | 2.63 |
+| A to PAD, falling | 2 mA | 3.58 | 5.28 | 5.12 | 2.52 | 2.76 |
+| A to PAD, rising | 24 mA | 3.03 | 4.57 | 4.58 | 2.12 | 2.24 |
+| A to PAD, falling | 24 mA | 2.75 | 4.31 | 4.03 | 1.92 | 2.00 |
+| OE to PAD enable, to high | 2 mA | 1.51 | 2.11 | 2.10 | 1.14 | 1.19 |
+| OE to PAD enable, to low | 2 mA | 1.87 | 2.85 | 2.74 | 1.29 | 1.41 |
+| OE to PAD enable, to high | 24 mA | 1.04 | 1.44 | 1.46 | 0.77 | 0.81 |
+| OE to PAD enable, to low | 24 mA | 1.23 | 2.01 | 1.85 | 0.82 | 0.85 |
+| OE to PMOS row off | 2 mA | 0.81 | 1.18 | 1.11 | 0.61 | 0.62 |
+| OE to NMOS row off | 2 mA | 1.30 | 2.00 | 2.04 | 0.89 | 0.93 |
+| OE to PMOS row off | 24 mA | 1.17 | 1.73 | 1.60 | 0.87 | 0.88 |
+| OE to NMOS row off | 24 mA | 1.59 | 2.42 | 2.34 | 1.09 | 1.18 |
+| OE to PAD disable, from high | 2 mA | 28.3 | 28.8 | 29.0 | 27.7 | 28.0 |
+| OE to PAD disable, from low | 2 mA | 29.5 | 30.8 | 30.8 | 28.5 | 28.5 |
+
+The same run: 0 bit errors at every corner (16 bits of PRBS-7 at 20 Mb/s with OE low for some bits,
+codes 2 and 24 mA); NFOOT and PHEAD bounce on a 24 mA edge 97 and 96 mV at tt, at most 122 and
+124 mV (ff_hot); the largest kick on an unused gate at code 2 mA 94 mV (NMOS) and 7.5 mV (PMOS) at
+tt, at most 127 mV and 9.1 mV (ff_hot), against thresholds of 0.58 V and more.
+
+### Static current
+
+Supply current from a settled transient (mean over 14-15 us, long after the ready time), never an
+operating point; the worse of codes 2 and 24 mA. Idle: OE = 0, pad held at VSS (the specification's
+row) or at VDD. Held: OE = 1, pad unloaded and driven, codes 2 and 24 mA, A at both levels, the
+worst of the four. View: extracted. In nA.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
+|---|---|---|---|---|---|---|
+| idle, pad at VSS | 0.69 | 0.23 | 2.02 | 1.73 | 66.8 | CI at tt and ff_hot; static at the others |
+| idle, pad at VDD | 0.42 | 0.20 | 1.48 | 0.51 | 10.8 | CI at tt and ff_hot; static at the others |
+| held | 0.80 | 0.32 | 2.18 | 1.85 | 68.0 | CI at tt and ff_hot; static at the others |
+
+Limits: idle at most 150 nA at tt (row), at most 1 uA at ff_hot (stretch); held, the same as the
+project's rows.
+
+### Ready time and power-up
+
+After the supply ramps from 0 to its final value, the keepers' nodes settle slowly: NDF charges
+through the long-channel MR1 and PDF discharges through MR2. Until NDF is within 0.2 V of VDD and
+PDF within 0.2 V of VSS, the pre-driver holds every finger off (the pad stays high-impedance
+whatever A and OE are). Ready time: from the start of a 1 us ramp to the corner's own supply until
+NDF last crosses VDD - 0.2 V (NMOS side) and PDF last crosses 0.2 V (PMOS side). Run: CI (drive
+bench, ready_n_s and ready_p_s, code 2 mA); view: extracted. The chip must not expect the pad to
+drive before the later of the two, the NMOS side's at every corner.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| ready, NMOS side (us) | 3.60 | 4.76 | 4.83 | 2.83 | 3.04 |
+| ready, PMOS side (us) | 1.58 | 1.59 | 1.89 | 1.39 | 1.64 |
+
+Supply ramp from 0 to 1.98 V in 1 us at every corner, OE = 0, pad loaded by 10 pF and 1 MOhm to VSS,
+codes 2 and 24 mA, the worse (run: CI, ramp bench; view: extracted):
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff_hot_rc_high | limit |
+|---|---|---|---|---|---|---|---|
+| pad glitch (mV) | 133.6 | 132.5 | 144.5 | 126.1 | 152.1 | 150.4 | 180 |
+| clamp peak current (nA) | 8.6 | 1.4 | 56 | 1.9 | 74 | 161 | 1 mA |
+
+### Pad capacitance
+
+Small-signal capacitance of the tristate pad (OE = 0, A = 0, code 2 mA) at VDD/2, after the ready
+time: the pad is fed through 1 kOhm from a source that ramps 100 mV up in 200 ns and back down
+(0.5 V/us) around VDD/2; the capacitance is the difference of the mean pad currents over the
+settled middle of the two slopes divided by the difference of the pad's own slopes, which cancels
+the pad's leakage. It includes the twelve pad-to-gate coupling capacitors (their gates are held at
+VSS through the off pre-driver and Mdn1), both sides' drain junctions and the wiring of the
+extracted core and the estimated pad bus. Run: padcap (`benches/padcap.sp`); view: extracted.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| pad capacitance at VDD/2 (pF) | 2.14 | 2.37 | 2.39 | 1.91 | 1.93 |
+
+At 1.62 V the pad sits lower (VDD/2 = 0.81 V), where the junctions are less reverse biased, and
+the slow corners also take the high-capacitance passives, so they show the most.
+
+## Behaviour under PS-mode and ND-mode discharge
+
+Stress: a 500 V human-body-model network (100 pF, 1.5 kOhm, ANSI/ESDA/JEDEC JS-001) into the pad,
+from rest; the rest of the chip is 200 pF between the rails. PS mode: VSS grounded, VDD floats up
+through the PMOS drain diodes. ND mode: VDD grounded, VSS floats down through the NMOS drain diodes.
+A = OE = 0 and code 2 mA (the specification's case, with eleven unused fingers a side), over 1 us.
+On-time: the least, over the unused groups G1 to G4, of the first interval in which the gate-source
+voltage (NMOS: V(NG) - V(VSS); PMOS: V(VDD) - V(PG)) stays above the corner's constant-current
+threshold (a finger at 100 nA times W/L, |Vds| = 0.1 V, found by a replica finger in the same deck).
+Share: at the peak of the pad current, the least over the most channel current per micron among the
+twelve NMOS fingers. Keeper hold: how long NDF (PS) or Mdp1's source-gate voltage (ND) stays under
+the threshold; 1000 ns means the whole run. Run: CI (zap_ps and zap_nd). Views: PS, extracted; ND,
+schematic (PMOS half).
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff_hot_rc_high | limit |
+|---|---|---|---|---|---|---|---|
+| NMOS threshold vth_n (V) | 0.634 | 0.683 | 0.629 | 0.637 | 0.583 | 0.583 | |
+| PS on-time, unused NMOS gates (ns) | 112.1 | 115.3 | 116.1 | 112.6 | 106.3 | 134.0 | at least 25 |
+| PS share | 0.936 | 0.927 | 0.960 | 0.927 | 0.943 | 0.960 | at least 0.6 |
+| PS rail peak V(VDD) - V(VSS) over 1 us (V) | 1.95 | 2.01 | 2.01 | 1.87 | 1.89 | 1.87 | at most 3 |
+| PS pad peak (V) | 2.69 | 2.75 | 2.77 | 2.70 | 2.64 | 2.58 | |
+| PS keeper hold, NDF (ns) | 1000 | 1000 | 1000 | 1000 | 1000 | 1000 | |
+| PMOS threshold vth_p (V) | 0.845 | 0.939 | 0.793 | 0.859 | 0.713 | 0.713 | |
+| ND on-time, unused PMOS gates (ns) | 49.2 | 40.6 | 64.8 | 38.3 | 71.6 | 76.3 | at least 25 |
+| ND rail peak over 1 us (V) | 2.14 | 2.23 | 2.20 | 2.06 | 2.03 | 2.03 | at most 3 |
+| ND pad peak V(VDD) - V(PAD) (V) | 3.51 | 3.61 | 3.59 | 3.38 | 3.36 | 3.35 | |
+| ND keeper hold, PDF (ns) | 1000 | 1000 | 1000 | 1000 | 1000 | 1000 | |
+| HBM peak current (A) | 0.310 | 0.310 | 0.310 | 0.310 | 0.310 | 0.310 | |
+
+The HBM source alone, into a short (plain ngspice, the measurement of `tests/test_hbm.py`, run
+2026-12-23): peak 0.312 A, rise 6.1 ns, decay 150 ns, inside JS-001's window at 500 V (0.30-0.37 A,
+2-10 ns, 130-170 ns).
+
+Mismatch (run: CI, 30 fixed-seed samples at tt; view: extracted): PS on-time 109.8 to 113.4 ns,
+mean minus three sigma 109.4 ns (stretch row: at least 20 ns); share 0.882 to 0.959; ND on-time
+47.1 to 50.9 ns (schematic PMOS half).
+
+The shortest ND on-time (38.3 ns at ff_cold) ends as the rail falls: when the power clamp's trigger
+times out the clamp conducts harder, the rail falls (at ff_cold from 1.78 V at 30 ns to 1.63 V at 40
+ns), and the PMOS fingers' source-gate voltage, which follows the rail less 0.8 to 1 V, falls under
+the threshold (the design notes, note 22). Outside CI, at ss, 0 C with low poly resistance and
+capacitance, the same mechanism gives 32.1 ns (the design notes, "Crossings").
+
+### Model
+
+`laidra/model.py` gives the NMOS on-time from equations whose parameters come from block runs on the
+same netlist at the same corner (the extracted core with the rest schematic): the replica threshold;
+MR1's current against the rail and the charge that lifts NDF to Mdn1's threshold, split into MC1's
+share, each MR1 segment's share and the rest (`benches/model_dfg.sp`, a 3 V rail step); the finger
+row, loaded by the pre-driver, under a pad step (coupling ratio under and over threshold, bleeder
+time constant) and the stress path's pad and rail against current (`benches/model_row.sp`). The HBM
+network and the rest of the chip are read from the zap bench. The gate follows dVg = k dVpad -
+Vg dt / tau; the on-time is its first interval above threshold, cut short where the keeper's hold
+ends. The PMOS side is not modelled.
+
+Run: CI (command bench `model`, tt; the model against the transistors' zap_ps on the same netlist,
+extracted core).
+
+| figure | model | transistors (extracted) |
+|---|---|---|
+| PS on-time, code 2 mA (ns) | 117.4 | 112.1 |
+| agreement, ton_error_pct (at most 15 %) | 4.7 % | |
+| share | 0.996 | 0.936 |
+| coupling ratio under / over threshold | 0.726 / 0.684 | |
+| bleeder time constant (ns) | 119.8 | |
+| keeper hold in the zap | over the 1 us run | over the 1 us run |
+
+Over the corners (run: `make sweep-mc1`, model, extracted core; drawn MR1 and MC1, code 2 mA):
+on-time 117.4 ns (tt), 126.3 ns (ss_cold), 125.2 ns (ss_hot), 113.4 ns (ff_cold), 109.5 ns
+(ff_hot); the transistors give 112.1, 115.3, 116.1, 112.6 and 106.3 ns (CI). The model reads
+8-10 ns long at the slow corners. Its share ignores the layout's parasitics and reads near 1.
+`python3 -m laidra.model ontime --corner ff --temp 70` prints the same for one corner (it maps the
+process and temperature to the lock's corner and makes the block runs through `signoff sim`).
+
+## What changed from the 0.35 um dynamic-floating-gate library, and why
+
+**The original.** M.-D. Ker, "ESD protection technique with dynamic floating gate" (title in
+translation), section 8.2 of a chapter on ESD protection of cell-library I/O cells, describes
+output cells of one fixed layout whose finger count sets the drive (2 mA a finger, 2 to 24 mA), the
+unused fingers' gates held off through the pre-driver. With plain gate coupling, a 2 mA cell stood
+only 1000 to 1500 V HBM while a 12 mA cell stood above 2500 V, and the damage lay in the small used
+finger: in a PS-mode discharge the floating VDD charges through the PMOS drain diodes, the device
+that holds the unused gates (Mdn1, its gate on VDD) turns on and drains the voltage that the
+drain-gate overlap coupled onto them, while the used finger's gate, behind an off pre-driver, keeps
+its coupled voltage. The fix puts Mdn1's gate on VDD through an RC delay, a long-channel MOS
+resistor MR1 and a MOS capacitor MC1, so that Mdn1 stays off at the discharge's start and every
+finger's gate floats alike; MR2 and MC2 do the same for the PMOS side in ND mode. The on-time grows
+with MR1's channel length (and shrinks with its width) and with MC1's gate area; the finger needs
+about 20 ns to reach snapback. On a 0.35 um library it gave above 8 kV HBM in both PS and ND mode
+at the drives that its table lists.
+
+Laidra keeps that structure (Mdn1; MR1, two series pfet segments of 0.5/20 um; MC1, an 8 x 8 um
+nfet capacitor; Mdp1; MR2, four nfet segments of 1/20 um; MC2, 8 x 8 um) and changes the
+following.
+
+1. **Coupling capacitors.** In the original the pad rises to the fingers' snapback trigger, several
+   volts, and the overlap capacitance couples enough of it. Here the pad is clamped near 2.7 V in
+   the PS zap (2.58 to 2.77 V over the corners, CI) by the fingers' own channels, the PMOS drain
+   diodes and the rail clamp (rail at most 2.01 V). With the overlap alone (and the bleeders' own
+   capacitance) the unused NMOS gates followed about 0.15 of the pad: 0.57 V against a 0.634 V
+   threshold at tt, an on-time of 0 ns (the design notes, note 3). Each NMOS finger therefore has a
+   6 x 6 um MIM capacitor (about 77 fF) from the pad to its gate; its gates now reach about 1.6 V
+   (plot below). The pfet's overlap is about a quarter of the nfet's (the design review of the
+   plan, DR-4), so the PMOS side needs coupling too; a capacitor from the pad to the PMOS gates also
+   couples the supply ramp onto the pad (up to 338 mV against the 180 mV glitch limit, and still
+   204 mV with the smallest capacitor that met the on-time: note 14 and the DR-4 sweep), so each
+   PMOS gate instead has a 6 x 5 um nfet MOS capacitor to VSS, which falls with the pad in ND mode
+   and is depleted, and small, while its gate is under the nfet threshold early in a supply ramp
+   (notes 19 and 20).
+2. **Per-finger bleeders.** In a supply ramp MR1 and MR2 barely conduct below about 1.1 V, so the
+   keepers stay off for microseconds and every finger gate would float while the pfet fingers leak
+   into the pad (design review DR-1). Each finger has a kit poly bleeder from its gate to its off
+   rail (NMOS about 1.1 MOhm, PMOS about 110 kOhm). They are one a finger, not one a group scaled
+   with finger count: per-group bleeders loaded the one-finger groups more and cut the share to
+   0.78; with every gate net alike it is 0.93 to 0.96 (note 4; CI).
+3. **Switched bleeders.** A fixed bleeder draws VDD/R from every gate net that the pre-driver drives
+   on: held pad 4.0 uA at code 2 mA and 48 uA at code 24 mA at tt, against a 150 nA static budget
+   (the review of the first build, B-1). The NMOS bleeders now reach VSS through a 1/0.15 um nfet
+   switch gated by a buffered PDF, the PMOS bleeders reach VDD through a pfet switch a group that
+   conducts only while both NDF and the clamp gate are low: both kinds conduct only before the cell
+   is ready, and are off in both zaps and once ready (notes 16a to 21). Held current now 0.80 nA
+   at tt and 68 nA at ff_hot (CI).
+4. **Ready gating.** A MOS resistor biased by the stress rail conducts far more in a zap than in a
+   supply ramp, and its capacitor is depleted in the hold but inverted in the release, so one RC
+   cannot hold for 40 ns and also release within 2 us (DR-2). The keepers are sized for the hold;
+   the release becomes the cell's ready time (2.8 to 4.8 us, table above). NDF and PDF, through
+   trip-point inverters, gate the pre-driver: until NDF is high and PDF low every last stage stays
+   in its off state (NG at NFOOT, PG at PHEAD), so the fingers never conduct from half-settled
+   logic. The same off state is where the logic rests in a zap, which ties every NG net to the
+   floating NFOOT (every PG net to PHEAD) so that the groups float together.
+5. **A clamp that holds over the whole discharge.** The hold shortens as the stress rail rises
+   (MR1's current grows about as the square of the rail less 1 V, DR-3), so the rail is kept at most
+   3 V. The RC-triggered clamp at first released after 213 ns; the remaining HBM charge then landed
+   on the 200 pF rail, the keepers released and the rail climbed to 7.35 V at tt (the second review
+   of the plan, R2-1; notes 8 and 9). Its last pull-down is now a switch in series with a 300 kOhm
+   poly resistor, which keeps the clamp on about 1 us whatever the rail does: rail at most 2.01 V
+   (PS) and 2.23 V (ND) over the whole 1 us, and both keepers held for the whole run (CI).
+6. **What is claimed.** The row asks at least 25 ns of gate on-time, above the original's 20 ns to
+   snapback; since ngspice models no snapback, Laidra's figures stop at the gate timing and the
+   channel current share.
+
+## Limits of the claim
+
+- ngspice models no snapback, second breakdown or heating: the figures are gate timing and channel
+  current sharing under a 500 V HBM network at code 2 mA, never a kV rating or an HBM class. The
+  original's 8 kV does not carry over.
+- The NMOS core is drawn and extracted for capacitance only (no wire resistance); the PMOS half,
+  the pre-driver, the decode, the keeper network of the PMOS side and the clamp are schematic with
+  estimated wire loads. The ND figures and the source current rest on the PMOS schematic.
+- Not run for this datasheet: NS and PD modes (the drain diodes conduct forward there), pin-to-pin
+  stress, machine and charged-device models, latch-up; the zaps at codes other than 2 mA
+  (`make zap` runs them one at a time); the PMOS fingers' current share; mismatch at corners other
+  than tt; the pad capacitance against bias. The crossings of the specification's ranges were run
+  once outside CI (the design notes, "Crossings").
+- The zaps start from rest (every node at 0 V) and last 1 us; a discharge onto a powered cell is
+  not simulated.
+- The model covers the NMOS side only; it assumes equal fingers (its share reads 0.996 against
+  the transistors' 0.936), and its keeper hold in the zap is coarse: with MR1 drawn 2 um long (a
+  slip tried as a fault, schematic at tt) the transistors' keeper released at 85 ns (on-time
+  86.4 ns) while the model kept 117.4 ns. Within the drawn sizes and the sweeps' range the hold
+  stays over the 1 us run and the model agrees within 4.7 % at tt.
+
+## Plots
+
+### Unused gates in the discharges
+
+![unused gates in the PS and ND zaps](ps_gates.png)
+
+PS zap at code 2 mA, tt: V(NG1..NG4) - V(VSS) against vth_n, with the pad (extracted core, rest
+schematic); below, the ND zap: V(VDD) - V(PG1..PG4) against vth_p, with V(VDD) - V(PAD)
+(schematic PMOS half). Generator: `python3 -m laidra.plots gates --ps build/plots/zap_ps_tt --nd
+build/plots/zap_nd_tt --out doc/ps_gates.png`, run by `make datasheet-plots` after `signoff sim
+signoff/laidra.toml zap_ps --corner tt --samples 0 -j 1 --out build/plots/zap_ps_tt` and the same
+for zap_nd (`--out build/plots/zap_nd_tt`). It prints the least on-time of each: 112.12 ns and
+49.16 ns, as the benches print them.
+
+### Drive against code
+
+![sink and source current against code](drive_codes.png)
+
+Sink at 10% and source at 90% of VDD against code at the five corners, with the rating and 2.2 mA
+(extracted core, rest schematic). Generator: `python3 -m laidra.plots drive --values
+build/plots/drive/spec/values.csv --out doc/drive_codes.png`, run by `make datasheet-plots` after
+`signoff sim signoff/laidra.toml drive --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at
+code=2,4,8,12,24 --samples 0 -j 2 --out build/plots/drive`. It prints the least measured over rated
+current: 1.046 (source, ss_cold, 24 mA).
+
+### The drawn NMOS core
+
+![laidra_ncore](laidra_ncore.png)
+
+The twelve nfet fingers (G4 G3 G2 G4 G1 G4 | G4 G0 G4 G2 G3 G4) with their MIM coupling capacitors
+in a chevron of equal routes, the switched bleeders, and MR1, MC1, Mdn1. Generator:
+`layout/laidra_ncore.py` (`make layout`). Run: CI core: no DRC violation, LVS match (56 devices and
+11 ports), 379 fF of extracted wiring.
+
+### On-time against MR1 length and MC1 area
+
+![on-time and hold against MR1 length](sweep_mr1.png)
+
+![on-time and hold against MC1 area](sweep_mc1.png)
+
+Model (extracted core, block runs at each lock corner) with transistor spot checks at tt
+(schematic zap_ps, MR1 and MC1 changed in a copy of the block file), every code; the data with
+the command in `doc/sweep_mr1.csv` and `doc/sweep_mc1.csv`. Generators: `make sweep-mr1` (MR1 in 1
+to 6 whole 20 um segments) and `make sweep-mc1` (MC1 at 0.25 to 4 times 8 x 8 um). In this cell
+neither sets the on-time: in the zap the rail stays at 1.6-2.0 V, so the keeper holds for over the
+1 us discharge at every point and corner, and the on-time (109-127 ns, model; 108.3 ns at every
+schematic spot point) is set by the bleeder, where Ker's section 8.2 gives the on-time against
+MR1's length and MC1's area. The right-hand panels
+give the keeper's hold under a 3 V rail, the plan's stress-rail budget (40 ns needed): at tt the
+model gives 72, 163 and 711 ns for 1, 2 and 6 segments (schematic 69.0, 157.6 and 781.2 ns), and
+87 and 466 ns for MC1 at 0.25 and 4 times (schematic 81.6 and 460.1 ns). Code 24 mA leaves no
+finger unused, so its rows carry no on-time.
