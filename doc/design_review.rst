@@ -27,13 +27,16 @@ a row), **open** (run, not met everywhere; in ``signoff/pending``), **not built*
      - A MOS resistor's hold and release differ by 60-250 times
      - ``ramp`` prints ready_n_us and ready_p_us; ``drive`` prints ready_n_s and ready_p_s at the
        corner's own supply; drive, codes, idle, held and func measure after the ready time
-     - met: ready 3.11 / 1.53 us at tt, at most 3.49 / 1.76 us (ss_hot) in the ramp bench
+     - met: ready 3.11 / 1.53 us at tt, at most 3.49 / 1.76 us (ss_hot) in the ramp bench; the
+       datasheet states the drive bench's ready times at each corner's own supply
    * - DR-3
      - The shortest hold is at the highest stress rail; rail at most 3 V
      - ``zap_ps`` and ``zap_nd`` print rail_peak_v, pad_peak_v, ipk_a, hold_n_ns, hold_p_ns;
-       rows ps_ton, nd_ton, ps_rail, nd_rail
+       rows ps_ton, nd_ton, ps_rail, nd_rail; ``make sweep-mr1`` and ``make sweep-mc1`` give
+       the NMOS keeper's hold under the 3 V budget rail (model, block runs on the extracted core)
      - met at every corner: rail at most 2.04 V (PS) and 2.23 V (ND); both keepers held for the
-       whole 1 us run (hold 1000 ns)
+       whole 1 us run (hold 1000 ns); NMOS hold under a 3 V rail 139.7 ns (ff_cold) to 198.1 ns
+       (ss_hot), model, against the 40 ns budget
    * - DR-4
      - ND zap: the pfet overlap alone couples PG too little; a coupling capacitor lowers PG in
        the ramp
@@ -60,7 +63,9 @@ a row), **open** (run, not met everywhere; in ``signoff/pending``), **not built*
      - met: 0 errors at every corner and crossing
    * - DR-9
      - Devices outside the model bins void a run
-     - ``tests/test_sizing.py`` plants out-of-bin sizes; every deck runs in CI
+     - ``tests/test_sizing.py`` plants out-of-bin sizes; every deck runs in CI; the model's sweeps
+       (``make sweep-mr1``) step MR1 by whole 20 um segments, and their transistor spot checks at
+       1, 2 and 6 segments run
      - met
    * - R2-1
      - The power clamp released mid-discharge
@@ -106,7 +111,7 @@ a row), **open** (run, not met everywhere; in ``signoff/pending``), **not built*
    * - B-8
      - The ramp bench's ready time is not the 1.62 V corner's
      - ``drive`` prints ready_n_s and ready_p_s at every corner (it ramps to the corner's supply)
-     - met (printed); the datasheet, not written yet, quotes it
+     - met (printed); the datasheet quotes it ("Ready time and power-up")
    * - B-9
      - A switched bleeder needs the other side's node as a port
      - PDF is a port of laidra_nout and laidra_ncore, NDF and CG of laidra_pout; LVS of the

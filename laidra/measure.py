@@ -13,11 +13,12 @@ class MeasureError(ValueError):
     """The waveform data cannot give the figure asked for."""
 
 
-def read_wrdata(path: str | Path) -> Dict[str, List[float]]:
+def read_wrdata(path: str | Path, scale: str | None = "time") -> Dict[str, List[float]]:
     """Read a file written by ngspice `wrdata` with wr_singlescale and wr_vecnames set.
 
     The first line holds the column names (the scale first), every other line one number per
-    column. Returns a dict name -> list of floats, with the scale under 'time'.
+    column. Returns a dict name -> list of floats. A transient's scale must be named 'time' and
+    be a valid time axis; with scale=None (a dc sweep) the first column may have any name.
     """
     path = Path(path)
     if not path.is_file():
@@ -26,8 +27,8 @@ def read_wrdata(path: str | Path) -> Dict[str, List[float]]:
     if len(lines) < 3:
         raise MeasureError(f"{path}: fewer than two data rows")
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path}: first column is {names[:1]}, not time")
+    if not names or (scale is not None and names[0] != scale):
+        raise MeasureError(f"{path}: first column is {names[:1]}, not {scale}")
     cols: Dict[str, List[float]] = {n: [] for n in names}
     if len(cols) != len(names):
         raise MeasureError(f"{path}: repeated column names")
@@ -43,7 +44,8 @@ def read_wrdata(path: str | Path) -> Dict[str, List[float]]:
             if not math.isfinite(v):
                 raise MeasureError(f"{path}:{k}: '{p}' is not finite")
             cols[n].append(v)
-    check_time(cols["time"])
+    if scale == "time":
+        check_time(cols["time"])
     return cols
 
 

@@ -155,29 +155,14 @@ def share(vg_groups: Dict[int, float], vth: float) -> float:
 
 def read_sweep(path: Path) -> Dict[str, np.ndarray]:
     """A dc sweep written by wrdata (wr_singlescale, wr_vecnames): first column the swept source."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no such data file")
-    lines = [ln for ln in path.read_text().splitlines() if ln.strip()]
-    if len(lines) < 3:
-        raise ModelError(f"{path}: fewer than two data rows")
-    names = lines[0].split()
-    rows = []
-    for k, ln in enumerate(lines[1:], start=2):
-        parts = ln.split()
-        if len(parts) != len(names):
-            raise ModelError(f"{path}:{k}: {len(parts)} values for {len(names)} columns")
-        try:
-            row = [float(p) for p in parts]
-        except ValueError:
-            raise ModelError(f"{path}:{k}: not a number") from None
-        if not all(math.isfinite(x) for x in row):
-            raise ModelError(f"{path}:{k}: not finite")
-        rows.append(row)
-    a = np.array(rows)
-    if np.any(np.diff(a[:, 0]) <= 0):
+    try:
+        cols = read_wrdata(path, scale=None)
+    except MeasureError as e:
+        raise ModelError(str(e)) from None
+    out = {n: np.asarray(v, dtype=float) for n, v in cols.items()}
+    if np.any(np.diff(next(iter(out.values()))) <= 0):
         raise ModelError(f"{path}: the sweep does not increase")
-    return {n: a[:, j] for j, n in enumerate(names)}
+    return out
 
 
 def threshold(vgs: Sequence[float], id_: Sequence[float], target: float) -> float:

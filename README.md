@@ -34,10 +34,12 @@ NMOS half (fingers and keeper), drawn by `layout/laidra_ncore.py`:
 
 ## Results
 
-"CI" is `signoff run signoff/laidra.toml` (kind models; SIGNOFF OPEN: what is not built is in
-`signoff/pending`; it labels every row "on the schematic" because blocks other than the core stay
-schematic, while its netlist of the core is Magic's extraction) and "core" is `signoff run signoff/laidra_ncore.toml` (kind analog: DRC, LVS,
-extraction, core_ton). View: "extracted" is the NMOS core (`laidra_ncore`: fingers, coupling
+"CI" is `signoff run signoff/laidra.toml` in `.ci/run` on a clean clone with an empty HOME
+(2026-12-23, 22.7 minutes in all; kind models; SIGNOFF PASS; it labels every row "on the
+schematic" because blocks other than the core stay schematic, while its netlist of the core is
+Magic's extraction) and "core" is `signoff run signoff/laidra_ncore.toml` in the same run (kind
+analog: DRC, LVS, extraction, core_ton; SIGNOFF PASS). `signoff/pending` holds one project row:
+the model's PMOS side is not built. View: "extracted" is the NMOS core (`laidra_ncore`: fingers, coupling
 capacitors, switched bleeders, MR1, MC1, Mdn1) as its C-only extraction with the rest of the cell as
 schematic transistors; "schematic" is every block as kit transistors, kit resistors and capacitors
 and estimated wire loads. Corners: tt 1.8 V 27 C; ss_cold 1.62 V 0 C; ss_hot 1.62 V 70 C; ff_cold
@@ -62,12 +64,19 @@ and cap). Worst corner in brackets.
 | ramp_glitch_rc_high (project row, the mended crossing of B-2) | <= 180 mV | - | 150.4 mV (ff_hot_rc_high) | CI | extracted |
 | ps_ton_mismatch (stretch: mean - 3 sigma, 30 samples at tt) | >= 20 ns | 109.4 ns | - | CI | extracted |
 | idd_ff_hot, held_idd_ff_hot (stretch) | <= 1 uA | - | 66.8 nA, 68.0 nA (ff_hot) | CI | extracted |
-| model_ton | <= 15% | not built | | | |
-| logic and flow rows | | not built | | | |
+| model_ton (the model's NMOS on-time against the transistors', code 2 mA) | <= 15% (tt) | 4.71% (model 117.4 ns, transistors 112.1 ns) | - | CI | model against extracted |
+| model_ton_own (project row: the model's own on-time) | >= 25 ns (tt) | 117.4 ns | - | CI | model |
+| logic_bench, logic_reset (decode RTL against its reference model; unknown outputs after power-on) | 0 | 0, 0 | - | CI | RTL in Icarus |
+| flow_route (routing and DRC violations of the routed decode) | 0 | 0 | - | CI | OpenROAD flow |
+| flow_setup, flow_hold (worst slack, slow and fast corners, 5% derate) | >= 0 ns | 3.79 ns, 0.36 ns | - | CI | OpenROAD flow |
+| flow_netlist, flow_netlist_reset (project rows: the flow's gate netlist in the same benches) | 0 | 0, 0 | - | CI | gate netlist in Icarus |
+| cpad (stretch: tristate pad capacitance at VDD/2) | <= 3 pF | 2.14 pF | 2.39 pF (ss_hot) | CI | extracted |
 
 Drawn core (core run): DRC clean (KLayout deck and Magic), LVS match (56 devices, 11 ports); 94.05 x 154.91 um (14,569 um2); 379 fF of extracted wiring. The
-planted faults are caught: the layout fault (gate contacts left off in the script) by LVS in the
-core run, the circuit fault (G1's coupling capacitor returned to VDD) by nd_ton in CI.
+four planted faults are caught: the layout fault (gate contacts left off in the script) by LVS in
+the core run; in CI the circuit fault (G1's coupling capacitor returned to VDD) by nd_ton, the model
+fault (the NMOS bleeders' segment length typed a tenth as long in the core's script) by
+model_ton_own, and the logic fault (EN3 without its DS2 term) by logic_bench.
 
 Mismatch (`make mc`, 30 fixed-seed samples at tt, schematic at the time of the run, before the
 PMOS repair): zap_ps ton_ns mean 110.88 ns, sigma 0.54 ns, least 109.52 ns, mean - 3 sigma
@@ -92,19 +101,30 @@ Two commands do all the set-up on a fresh machine with the tools below:
     make typ     # the whole cell at typical: codes, drive, both zaps, ramp, idle, held, func
     make test    # pytest, then `signoff run` on every configuration in signoff/, then the pending list
 
+The datasheet for the chip team is `doc/datasheet.md`: pins, code ties, characteristics over the
+five corners, the PS and ND behaviour, the model, what changed from the 0.35 um technique and why,
+and the limits of the claim.
+
 Other targets: `make zap MODE=PS|ND CODE=2|4|8|12|24 CORNER=tt|ss|ff TEMP=0|27|70` (one stress case
 at one of the five locked corners: tt 27, ss 0, ss 70, ff 0, ff 70), `make drive CODE=n`,
 `make layout extract` (the drawn NMOS core by `layout/laidra_ncore.py`, then DRC, LVS and C-only
 extraction through signoff), `make mc` (the fixed-seed mismatch run), `make tables` (device tables
 of every corner under build/tables), `make sizes` (first-cut sizes with their reasons, and the
 model-bin check of every transistor), `make cases` (both zaps with A = OE = 1 and with A = 0,
-OE = 1). A bad argument stops with one line naming the allowed values. Every target that simulates
+OE = 1), `make model CORNER=ff TEMP=70 CODE=2` (the same as `python3 -m laidra.model ontime
+--corner ff --temp 70`: the model's on-time and share at one lock corner, its block runs made
+through `signoff sim`), `make sweep-mr1` and `make sweep-mc1` (the model's on-time and keeper hold
+against MR1 length and MC1 area over every code and corner, with transistor spot checks at tt;
+results in doc/), `make logic` (the decode's SystemVerilog in its Icarus bench and reset test),
+`make flow` (the decode through the kit's stock OpenROAD flow), `make datasheet-plots` and
+`make padcap` (the datasheet's curves and pad capacitance). A bad argument stops with one line naming the allowed values. Every target that simulates
 makes the core's GDS first. `.ci/run` is the CI entry: it installs what the project uses and runs
 `make test`.
 
 Required tools: **`signoff`**, the project's sign-off command, which is installed and tested on the
-machine and is not part of this repository; ngspice (45); Python 3.11 with pytest and gdstk (from
-PyPI, `.ci/requirements.txt`); the klayout module in `$PYTHON_EXE` for the layout's PNG; Magic and
+machine and is not part of this repository; ngspice (45); Python 3.11 with pytest, gdstk,
+matplotlib and numpy (from PyPI, `.ci/requirements.txt`); Icarus Verilog; OpenROAD, Yosys and
+OpenROAD-flow-scripts (`$FLOW_HOME`, platform sky130hd) for the decode's flow; the klayout module in `$PYTHON_EXE` for the layout's PNG; Magic and
 netgen (used by signoff); the SKY130 kit under `$PDK_ROOT`. `signoff run`'s last line decides: only
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the pending
 list, `signoff/pending`, which `make test` prints.
@@ -116,13 +136,18 @@ list, `signoff/pending`, which `make test` prints.
 - `layout/laidra_ncore.py` the gdstk script of the drawn core (GDS under build/, never committed;
   it also writes `doc/laidra_ncore.png`).
 - `benches/` plain ngspice decks (`zap_ps`, `zap_nd`, `drive`, `codes`, `ramp`, `idle`, `held`,
-  `func`), the HBM source `hbm.inc`, the code ties `code_pins.inc`, and the func stimulus
+  `func`, `padcap`, and the model's block runs `model_dfg` and `model_row`), the HBM source `hbm.inc`, the code ties `code_pins.inc`, and the func stimulus
   `func_stim.inc` (generated by `python3 -m laidra.func_pattern`).
 - `laidra/` Python: device tables, sizing, the benches' post scripts and measurements, the func
-  pattern, the mismatch summary.
+  pattern, the mismatch summary, the on-time model (`model.py`), the flow's figures
+  (`flowfig.py`) and the datasheet's plots (`plots.py`).
+- `rtl/` the decode in SystemVerilog; `tb/` its self-checking bench, reference model and reset
+  test; `flow/` the stock-flow script, its settings and constraints, and the slack report.
 - `signoff/` the configurations `laidra.toml` and `laidra_ncore.toml`, the locked limits (copies of
   the lock, never edited here) and `pending`.
 - `tests/` pytest: measurements, posts, pattern, HBM source window, sizing, mismatch summary;
   `tests/faults/` the planted faults (patches applied by signoff to a copy).
-- `doc/` `design_review.rst` (the review table), `design-notes.md` (each design failure, cause and
-  fix), `laidra_ncore.png`.
+- `doc/` `datasheet.md`, `design_review.rst` (the review table), `design-notes.md` (each design
+  failure, cause and fix), the plots `laidra_ncore.png`, `ps_gates.png`, `drive_codes.png`,
+  `sweep_mr1.png`, `sweep_mc1.png`, and the sweeps' data `sweep_mr1.csv`, `sweep_mc1.csv`
+  (generated by `make sweep-mr1` and `make sweep-mc1`).

@@ -20,10 +20,9 @@ Every figure below names the run that made it and its view.
 
 | run | what it is |
 |---|---|
-| CI | `signoff run signoff/laidra.toml`, clean clone, 2026-12-23 (five locked corners and the project corner ff_hot_rc_high; mismatch at tt) |
+| CI | `signoff run signoff/laidra.toml` in `.ci/run`, clean clone, 2026-12-23, SIGNOFF PASS (five locked corners and the project corner ff_hot_rc_high; mismatch at tt; the model bench and the pad capacitance included) |
 | CI core | `signoff run signoff/laidra_ncore.toml` in the same CI run: DRC, LVS and C-only extraction of the drawn NMOS core, and its on-time row at tt, ss_cold and ff_hot |
 | plots | `make datasheet-plots J=2` (2026-12-23): `signoff sim signoff/laidra.toml zap_ps --corner tt --samples 0 -j 1 --out build/plots/zap_ps_tt`, the same for zap_nd (`--out build/plots/zap_nd_tt`), and `signoff sim signoff/laidra.toml drive --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at code=2,4,8,12,24 --samples 0 -j 2 --out build/plots/drive` |
-| padcap | `make padcap J=2` (2026-12-23): `signoff sim build/plots/padcap.toml padcap --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out build/plots/padcap`, where build/plots/padcap.toml is signoff/laidra.toml with the bench `benches/padcap.sp` added |
 | static | `signoff sim signoff/laidra.toml idle held --corner ss_cold,ss_hot,ff_cold --samples 0 -j 1 --out build/plots/static` (2026-12-23): the static currents at the corners where CI does not run them |
 
 Views. **Extracted**: the NMOS core `laidra_ncore` (the twelve nfet fingers with their coupling
@@ -194,11 +193,11 @@ time: the pad is fed through 1 kOhm from a source that ramps 100 mV up in 200 ns
 settled middle of the two slopes divided by the difference of the pad's own slopes, which cancels
 the pad's leakage. It includes the twelve pad-to-gate coupling capacitors (their gates are held at
 VSS through the off pre-driver and Mdn1), both sides' drain junctions and the wiring of the
-extracted core and the estimated pad bus. Run: padcap (`benches/padcap.sp`); view: extracted.
+extracted core and the estimated pad bus. Run: CI (bench `padcap`, `benches/padcap.sp`, stretch row cpad; `make padcap` runs the same at the five corners); view: extracted.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| pad capacitance at VDD/2 (pF) | 2.14 | 2.37 | 2.39 | 1.91 | 1.93 |
+| pad capacitance at VDD/2 (pF) | 2.14 | 2.36 | 2.39 | 1.91 | 1.93 |
 
 At 1.62 V the pad sits lower (VDD/2 = 0.81 V), where the junctions are less reverse biased, and
 the slow corners also take the high-capacitance passives, so they show the most.

@@ -241,6 +241,60 @@ crossings); sweep points come from scratch copies of laidra_pout that are not ke
     114, 75 and 96 ns, since Mdp1's own gate adds to MC2 on PDF. All against the 40 ns budget of
     DR-3; in the zaps the rail stays near 2 V and both keepers hold for the whole 1 us run.
 
+## The on-time model (`laidra/model.py`)
+
+35. **The row run's coupling ratio read high.** With the finger row alone the ratio was 0.79
+    against 0.71 in the zap (tt): the pre-driver's last stages were missing from the NG nets, and
+    the first agreement (5.1 %) came from errors that cancelled. Fix: the row run loads the NG nets
+    with laidra_predrv: 0.726, and a gate peak of 1.68 V against the zap's 1.64 V.
+36. **A power-up offset read as coupling.** The gates sat at 46 mV when the pad stepped, and
+    max(Vg)/Vpad read 0.84 (16.5 % error). Fix: the ratio is the gate's step over the pad's step.
+37. **The 10 Ohm pad source of the row run sagged** under the fingers' 0.1 A: the pad took 200 ns
+    to reach 3 V. Fix: a 1 Ohm source.
+38. **The charge to threshold taken as one lump mis-scaled the hold with MR1's length** (schematic
+    under a 3 V rail: one segment holds 69 ns, six hold 781 ns). A segment added in front of the
+    core failed too: it had to charge the core's whole VDD node. Fix: the keeper run also drives a
+    twin of MC1 and kit replicas of one and two MR1 segments, which split the charge into MC1's
+    share (162.5 fC at tt), each segment's (29.7 fC) and the rest (40.4 fC).
+39. **In the zap the keepers hold for longer than the 1 us discharge at every corner.** The rail
+    stays at 1.6-2.0 V, so the on-time (109-127 ns, model) is set by the bleeder, not by MR1 or MC1.
+    The sweeps therefore also give the keeper's hold under the plan's 3 V budget rail.
+40. **No keeper slip could be the model fault.** In the drawn script, with the model and the
+    schematic at tt: MR1 at 0.5 um (both segments) 33.5 and 28.8 ns; MR1 drawn 2 um 117.4 ns
+    (model: hold not reached) against 86.4 ns (schematic: hold 85 ns), where the model misses; MC1
+    a quarter of its area 117.4 ns; an MR1 strap joining VDD to NDF is refused by the extraction
+    (ports shorted). The planted fault is the bleeder's segment length typed a tenth as long:
+    model 18.2 ns, transistors 22.2 ns (extracted, tt, scratch copy); in CI's fault run the model
+    gives 18.3 ns and model_ton_own fails.
+41. **`signoff sim` exits non-zero with `--at transistors=0`**, since model_ton then has no value.
+    The `ontime` command and the sweeps read the bench's own command.log instead of the exit code.
+
+## The decode as logic
+
+42. **Icarus refused array tables.** Icarus 13 refused the reference model's finger-count table
+    (unpacked array parameters), and Debian's Icarus 12 the reset test's table of drive orders
+    (assignment to a whole array). Fix: both tables are functions with `case`; the benches run the
+    same in Icarus 12 and 13.
+43. **Port buffers multiplied the decode's leakage.** The stock flow put seven port buffers around
+    three gates: Liberty leakage at tt about 40 nW (22 nA at 1.8 V) against the 5 nA budget. Fix:
+    `DONT_BUFFER_PORTS = 1`: or3_1, or2_1 and a21o_2 with EN4 a wire, 8.2 nW (about 4.6 nA, a
+    Liberty estimate, not a simulation); setup slack 3.19 to 3.79 ns, hold 0.61 to 0.36 ns.
+44. **The bench script stopped without a message** when a figure line was missing: `set -e` ended
+    it on grep's no-match inside a command substitution. Fix: the grep is guarded and the script
+    names the missing figure.
+
+## Datasheet benches
+
+45. **The pad-capacitance deck printed no figure.** In an ngspice `let`, `>` and `<` are output
+    redirections: the run wrote files named `0.2` and `-0.25`, and the guard vector was never made.
+    Fix: `gt` and `lt`, as the func bench does.
+46. **The source current at high codes includes the bench's supply resistor.** The drive and codes
+    benches feed VDD through 1 Ohm and hold the pad at 0.9 of the nominal supply, so at code 24 about
+    35 mV of the 180 mV across the fingers is lost: source at 24 mA, tt, 34.7 mA with 1 Ohm and
+    43.2 mA with 0.01 Ohm (scratch copy of the drive bench). The least ratio of codes_typ (1.447) and
+    ss_cold's 25.10 mA (1.046 of the rating) are this point. Not mended: the benches keep the
+    supply's resistance; the datasheet says so.
+
 ## Crossings (review of the first build, B-2)
 
 Every bench once at each crossing, through a scratch configuration that includes the lock's copy
@@ -283,3 +337,8 @@ Lowest margins: nd_ton 32.1 ns at ss, 0 C, low RC (note 22); glitch 152 mV at ff
   the forced-off pull-downs.
 - **pfet fingers 86/0.18 um** instead of 55-60/0.15 um (notes 12, 13).
 - **The clamp's last pull-down is a switch and a poly resistor**, not a weak transistor (notes 8-10).
+- **The decode's SPICE view stays hand-written**: the SystemVerilog decode goes through the stock
+  flow, and its gate netlist passes the same self-checking bench (row flow_netlist), but the cell's
+  simulations keep the hand-written transistor decode, which the codes bench proves.
+- **The model's on-time is set by the bleeder**, not by MR1 and MC1 as the plan's sweep assumed:
+  the keepers hold for over the whole discharge (note 39).
