@@ -35,7 +35,7 @@ NMOS half (fingers and keeper), drawn by `layout/laidra_ncore.py`:
 ## Results
 
 "CI" is `signoff run signoff/laidra.toml` in `.ci/run` on a clean clone with an empty HOME
-(2026-12-23, 22.7 minutes in all; kind models; SIGNOFF PASS; it labels every row "on the
+(2026-12-23, 25.2 minutes in all; kind models; SIGNOFF PASS; it labels every row "on the
 schematic" because blocks other than the core stay schematic, while its netlist of the core is
 Magic's extraction) and "core" is `signoff run signoff/laidra_ncore.toml` in the same run (kind
 analog: DRC, LVS, extraction, core_ton; SIGNOFF PASS). `signoff/pending` holds one project row:
