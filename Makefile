@@ -1,5 +1,6 @@
 # Laidra output pad cell: make targets
-#   make typ        the whole cell at typical: codes, drive, both zaps, ramp, idle, held, func
+#   make typ        the whole cell at typical: codes, drive, both zaps, ramp, power-up, idle,
+#                   held, func
 #   make zap MODE=PS|ND CODE=2|4|8|12|24 CORNER=tt|ss|ff TEMP=0|27|70
 #                   one stress case at one of the five locked corners
 #   make drive CODE=2|4|8|12|24   sink and source current for one setting (tt)
@@ -64,7 +65,7 @@ endif
 
 typ: $(GDS)
 	$(PYTHON) -m laidra.tables --corner tt $(OUT)/tables
-	signoff sim $(CONFIG) codes drive zap_ps zap_nd ramp idle held func --corner tt -j $(J) --out $(OUT)/typ
+	signoff sim $(CONFIG) codes drive zap_ps zap_nd ramp powerup idle held func --corner tt -j $(J) --out $(OUT)/typ
 
 zap: $(GDS)
 	signoff sim $(CONFIG) zap_$(shell echo $(MODE) | tr A-Z a-z) --corner $(LOCKED) --at code=$(CODE) --samples 0 -j 1 \

@@ -1,8 +1,8 @@
 * model_row: the NMOS finger row's block runs for laidra.model (coupling, bleeder, stress path)
 * On the NMOS core laidra_ncore at one corner, in one transient written to model_row.dat:
 *  - S, L3: the row loaded by its next stage, the pre-driver (A = OE = 0, every group disabled,
-*    its last stages forced off onto NFOOT while NDF is low), rail at vdd (bleeder switches on, as
-*    PDF is in a zap), keeper off, PAD stepped through 1 Ohm in 2 ns at 20 ns to vs and to 3 V and
+*    its last stages forced off onto NFOOT while RDY is low), rail at vdd (bleeder switches on, as
+*    NRDY is in a zap), keeper off, PAD stepped through 1 Ohm in 2 ns at 20 ns to vs and to 3 V and
 *    held: the gates' coupled level and their decay through the bleeders;
 *  - P: the stress path, the row with the PMOS fingers' drain diodes, the clamp and the rest of the
 *    chip (cchip) under the HBM source, keeper off: the pad and rail against the HBM current.
@@ -20,7 +20,7 @@ Rps ps pads 1
 XS pads 0 vddr ndfs vddr nfs ngs0 ngs1 ngs2 ngs3 ngs4 laidra_ncore
 Rns ndfs 0 1meg
 Rfs nfs 0 1g
-XPRs ain oin es es es es ndfs vddr nfs phs
+XPRs ain oin es es es es 0 nfs phs
 + ngs0 ngs1 ngs2 ngs3 ngs4 pgs0 pgs1 pgs2 pgs3 pgs4 vddr 0 laidra_predrv
 Ras ain 0 1k
 Ros oin 0 1k
@@ -32,7 +32,7 @@ Rp3 p3 pad3 1
 XL3 pad3 0 vddr ndf3 vddr nf3 ng30 ng31 ng32 ng33 ng34 laidra_ncore
 Rn3 ndf3 0 1meg
 Rf3 nf3 0 1g
-XPR3 a3 o3 e3 e3 e3 e3 ndf3 vddr nf3 ph3
+XPR3 a3 o3 e3 e3 e3 e3 0 nf3 ph3
 + ng30 ng31 ng32 ng33 ng34 pg30 pg31 pg32 pg33 pg34 vddr 0 laidra_predrv
 Ra3 a3 0 1k
 Ro3 o3 0 1k
@@ -42,7 +42,7 @@ Rh3 ph3 vddr 1g
 Vmeter padp hbm 0
 XHBM hbm 0 hbm_js001 vhbm={vhbm}
 XP padp 0 vddp ndfp vddp nfp ngp0 ngp1 ngp2 ngp3 ngp4 laidra_ncore
-XPO padp vddp pgp0 pgp1 pgp2 pgp3 pgp4 0 ndfp cgp laidra_pout
+XPO padp vddp pgp0 pgp1 pgp2 pgp3 pgp4 0 ndfp 0 cgp laidra_pout
 XCL vddp 0 cgp laidra_clamp
 Cchip vddp 0 {cchip}
 Rnp ndfp 0 1meg

@@ -6,13 +6,15 @@
 .include laidra_pout.spice
 .include laidra_dfgp.spice
 .include laidra_clamp.spice
+.include laidra_ready.spice
 
 .subckt laidra_pad PAD A OE DS0 DS1 DS2 VDD VSS
 xdec  DS0 DS1 DS2 EN1 EN2 EN3 EN4 VDD VSS laidra_decode
-xpre  A OE EN1 EN2 EN3 EN4 NDF PDF NFOOT PHEAD NG0 NG1 NG2 NG3 NG4 PG0 PG1 PG2 PG3 PG4 VDD VSS
+xrdy  VDD VSS NDF PDF RDY NRDY laidra_ready
+xpre  A OE EN1 EN2 EN3 EN4 RDY NFOOT PHEAD NG0 NG1 NG2 NG3 NG4 PG0 PG1 PG2 PG3 PG4 VDD VSS
 +     laidra_predrv
-xncore PAD VSS VDD NDF PDF NFOOT NG0 NG1 NG2 NG3 NG4 laidra_ncore
-xpout PAD VDD PG0 PG1 PG2 PG3 PG4 VSS NDF CG laidra_pout
+xncore PAD VSS VDD NDF NRDY NFOOT NG0 NG1 NG2 NG3 NG4 laidra_ncore
+xpout PAD VDD PG0 PG1 PG2 PG3 PG4 VSS NDF RDY CG laidra_pout
 xdfgp VDD VSS PDF PHEAD laidra_dfgp
 xclamp VDD VSS CG laidra_clamp
 * Estimated wire loads between blocks (estimates, plain capacitors; a drawn block loses them).
@@ -30,6 +32,9 @@ cw_pg4 PG4 VDD 2.4f
 * NDF/PDF and NFOOT/PHEAD runs across the cell: about 80 um each.
 cw_ndf NDF VSS 3.2f
 cw_pdf PDF VDD 3.2f
+* RDY to the pre-driver and the PMOS row, NRDY to the NMOS row: about 100 um each.
+cw_rdy RDY VSS 4f
+cw_nrdy NRDY VSS 4f
 * The clamp gate to the PMOS finger row's bleeder switches: about 100 um.
 cw_cg CG VSS 4f
 cw_nfoot NFOOT VSS 6f

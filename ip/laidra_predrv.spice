@@ -1,43 +1,37 @@
 * laidra_predrv: the pre-driver. Per finger group g (G0 always enabled, G1..G4 by EN1..EN4):
-*   NG_g high (nfet fingers on) only when OE & EN_g & !A & NDF-ready;
-*   PG_g low  (pfet fingers on) only when OE & EN_g &  A & PDF-ready;
+*   NG_g high (nfet fingers on) only when OE & EN_g & !A & RDY;
+*   PG_g low  (pfet fingers on) only when OE & EN_g &  A & RDY;
+* RDY (laidra_ready) is one ready signal for both sides, so neither side drives before both keepers
+* are on (R3-1).
 * with break-before-make inside each group (each side waits for the other's gate net to reach its off
 * rail). NG last stage: pfet pull-up from VDD, nfet pull-down to NFOOT (which reaches VSS only through
 * Mdn1 in laidra_dfgn). PG last stage: pfet pull-up from PHEAD (reaches VDD only through Mdp1 in
-* laidra_dfgp), nfet pull-down to VSS. Until NDF is high and PDF low, and whenever the group is
+* laidra_dfgp), nfet pull-down to VSS. Until RDY is high, and whenever the group is
 * disabled or OE = 0, every last stage rests in its off state: NG pulled to NFOOT, PG to PHEAD. In a
 * PS zap (VDD floats up, NDF held at VSS, A = OE = DS = VSS) or an ND zap (VSS floats down, PDF held
-* at VDD) the logic powered by the floating rail resolves to that same state, so every NG net is tied
-* to the floating NFOOT and every PG net to the floating PHEAD, and they float together.
+* at VDD) RDY stays low and the logic powered by the floating rail resolves to that same state, so
+* every NG net is tied to the floating NFOOT and every PG net to the floating PHEAD, and they float
+* together.
 * Static logic, no feedback beyond the break-before-make senses, which need the other side off.
 * pfets use L = 0.2 um: the kit's pfet_01v8 at L = 0.15 um leaks about 320 pA/um at tt and
 * 29 nA/um at ff_hot, at 0.2 um about 2 pA/um and 50 pA/um. nfets use L = 0.15 um (2 pA/um at tt).
 * Gate nets (loads): an nfet finger (about 20/0.15) is 40-60 fF, a pfet finger (about 57/0.15)
 * 120-170 fF, plus coupling capacitors and bleeders: sized for 80 fF and 300 fF a finger.
 
-.subckt laidra_predrv A OE EN1 EN2 EN3 EN4 NDF PDF NFOOT PHEAD NG0 NG1 NG2 NG3 NG4
+.subckt laidra_predrv A OE EN1 EN2 EN3 EN4 RDY NFOOT PHEAD NG0 NG1 NG2 NG3 NG4
 + PG0 PG1 PG2 PG3 PG4 VDD VSS
 * ---- shared inputs ----
-* NDF-ready: a trip-high inverter (pfet 1.0/0.2 against nfet 0.42/1.0) so that the NMOS side is
-* enabled only once NDF is well above Mdn1's threshold, then a plain inverter.
-Xndf1n ndfb NDF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.2436 as=0.2436 pd=2 ps=2
-Xndf1p ndfb NDF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.58 as=0.58 pd=3.16 ps=3.16
-Xndf2n ndfok ndfb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2436 as=0.2436 pd=2 ps=2
-Xndf2p ndfok ndfb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.4872 as=0.4872 pd=2.84 ps=2.84
-* PDF-ready: a trip-low inverter (nfet 1.0/0.15 against pfet 0.42/1.0): high once PDF is well low.
-Xpdf1n pdfok PDF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.58 as=0.58 pd=3.16 ps=3.16
-Xpdf1p pdfok PDF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.2436 as=0.2436 pd=2 ps=2
-* kn = OE & NDF-ready, kp = OE & PDF-ready: NAND2 + inverter, each drives 5 gate inputs.
+* kn = kp = OE & RDY: two NAND2 + inverter pairs, each drives 5 gate inputs.
 Xknn0 knb OE kn_m1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.4872 as=0.2436 pd=2.84 ps=2.26
-Xknn1 kn_m1 ndfok VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.4872 pd=2.26 ps=2.84
+Xknn1 kn_m1 RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.4872 pd=2.26 ps=2.84
 Xknp0 knb OE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.4872 as=0.4872 pd=2.84 ps=2.84
-Xknp1 knb ndfok VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.4872 as=0.4872 pd=2.84 ps=2.84
+Xknp1 knb RDY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.4872 as=0.4872 pd=2.84 ps=2.84
 Xknin kn knb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.4872 as=0.4872 pd=2.84 ps=2.84
 Xknip kn knb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.9744 as=0.9744 pd=4.52 ps=4.52
 Xkpn0 kpb OE kp_m1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.4872 as=0.2436 pd=2.84 ps=2.26
-Xkpn1 kp_m1 pdfok VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.4872 pd=2.26 ps=2.84
+Xkpn1 kp_m1 RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.4872 pd=2.26 ps=2.84
 Xkpp0 kpb OE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.4872 as=0.4872 pd=2.84 ps=2.84
-Xkpp1 kpb pdfok VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.4872 as=0.4872 pd=2.84 ps=2.84
+Xkpp1 kpb RDY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.4872 as=0.4872 pd=2.84 ps=2.84
 Xkpin kp kpb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.4872 as=0.4872 pd=2.84 ps=2.84
 Xkpip kp kpb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.9744 as=0.9744 pd=4.52 ps=4.52
 * Data: ab = not A feeds the five NMOS-side gates, at = A the five PMOS-side gates.

@@ -221,3 +221,38 @@ def value_at(t: Sequence[float], v: Sequence[float], when: float) -> float:
     if t[hi] == t[lo]:
         return v[hi]
     return v[lo] + (v[hi] - v[lo]) * (when - t[lo]) / (t[hi] - t[lo])
+
+
+def integral_abs(t: Sequence[float], v: Sequence[float], t0: float, t1: float) -> float:
+    """Integral of |v| from t0 to t1 (trapezoids on the samples, ends interpolated); the window
+    must lie inside the record and have a length."""
+    _check_pair(t, v)
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError(f"window {t0:.4g}..{t1:.4g} s is not inside the record "
+                           f"{t[0]:.4g}..{t[-1]:.4g} s")
+    pts = [(t0, value_at(t, v, t0))]
+    pts += [(a, b) for a, b in zip(t, v) if t0 < a < t1]
+    pts.append((t1, value_at(t, v, t1)))
+    total = 0.0
+    for (ta, va), (tb, vb) in zip(pts, pts[1:]):
+        if (va >= 0) == (vb >= 0):
+            total += (tb - ta) * (abs(va) + abs(vb)) / 2
+        else:                                   # a sign change inside the step: two triangles
+            tz = _cross(ta, va, tb, vb, 0.0)
+            total += ((tz - ta) * abs(va) + (tb - tz) * abs(vb)) / 2
+    return total
+
+
+def mean_abs(t: Sequence[float], v: Sequence[float], t0: float, t1: float) -> float:
+    """Mean of |v| from t0 to t1."""
+    return integral_abs(t, v, t0, t1) / (t1 - t0)
+
+
+def crossings(t: Sequence[float], v: Sequence[float], level: float) -> List[float]:
+    """Times where v crosses level, either way, in order."""
+    _check_pair(t, v)
+    out: List[float] = []
+    for k in range(1, len(v)):
+        if (v[k - 1] < level) != (v[k] < level):
+            out.append(_cross(t[k - 1], v[k - 1], t[k], v[k], level))
+    return out

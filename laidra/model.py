@@ -598,7 +598,7 @@ def dfgn_variant(text: str, segments: int | None, area: float) -> str:
 def schematic_cells(ipdir: Path) -> str:
     """Every block's schematic from one ip folder, their includes dropped (laidra_pad excepted)."""
     text = []
-    for f in ("laidra_decode", "laidra_predrv", "laidra_nout", "laidra_dfgn", "laidra_ncore",
+    for f in ("laidra_decode", "laidra_ready", "laidra_predrv", "laidra_nout", "laidra_dfgn", "laidra_ncore",
               "laidra_pout", "laidra_dfgp", "laidra_clamp"):
         text += [ln for ln in (ipdir / f"{f}.spice").read_text().splitlines()
                  if not ln.lower().startswith(".include")]

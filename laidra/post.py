@@ -1,4 +1,4 @@
-"""Figures of the zap, ramp and func benches, from the data each deck writes in its run folder.
+"""Figures of the zap, ramp, func and powerup benches, from the data each deck writes in its run folder.
 
 Run by signoff after each run of the deck (`post = "python3 -m laidra.post BENCH"`), in the
 project's root, with SIGNOFF_DIR naming the run folder. Prints `name = number` lines. Any missing
@@ -15,8 +15,9 @@ from pathlib import Path
 from typing import Dict, List, Tuple
 
 from . import func_pattern
-from .measure import (MeasureError, first_interval_above, peak, peak_abs, read_wrdata,
-                      settle_time, share_at_peak, time_below, value_at)
+from .measure import (MeasureError, crossings, first_interval_above, integral_abs, mean_abs,
+                      peak, peak_abs, read_wrdata, settle_time, share_at_peak, time_below,
+                      value_at)
 
 
 class PostError(RuntimeError):
@@ -264,9 +265,90 @@ def func(run: Path) -> Dict[str, float]:
     return out
 
 
+# powerup: an edge's current is judged from 20 ns after it (the pad's own charge through the
+# 1 kOhm source is done by then) to 200 ns after it, and its charge counted to the next edge
+EDGE_SETTLE = 20e-9
+EDGE_MEAN_END = 200e-9
+EDGE_PERIOD = 250e-9
+DRIVE_AFTER = 200e-9
+
+
+def powerup(run: Path) -> Dict[str, float]:
+    """The power-up window: each cell's ready time (RDY settles above half its supply), the
+    driven cells' pad before it and after it, the tristate cells' current per external edge after
+    it and their charge per edge before it, the keepers' state at the ready event."""
+    log = (run / "run.log").read_text() if (run / "run.log").is_file() else ""
+    vth = log_value(log, "vth_n")
+    if not 0.1 < vth < 1.5:
+        raise PostError(f"threshold {vth} V is outside 0.1..1.5 V")
+    data = read_wrdata(run / "powerup.dat")
+    t = data["time"]
+    out: Dict[str, float] = {}
+    ready: Dict[str, float] = {}
+    for cell in ("d2", "d24", "t2", "t24"):
+        vdd = _col(data, f"vdd_{cell}")
+        rdy = [r - 0.5 * v for r, v in zip(_col(data, f"vrdy_{cell}"), vdd)]
+        ndf = _col(data, f"vndf_{cell}")
+        try:
+            tr = settle_time(t, rdy, 0.0, above=True)
+            on = settle_time(t, ndf, vth, above=True)
+        except MeasureError as e:
+            raise PostError(f"cell {cell} is not ready by the end of the run: {e}") from None
+        if tr <= 1e-6:
+            raise PostError(f"cell {cell}: RDY settles at {tr * 1e6:.3f} us, inside the ramp")
+        ready[cell] = tr
+        out[f"ready_{cell}_us"] = tr * 1e6
+        out[f"keeper_on_{cell}_us"] = on * 1e6
+        out[f"ndf_gap_{cell}_mv"] = (value_at(t, vdd, tr) - value_at(t, ndf, tr)) * 1e3
+        out[f"pdf_{cell}_mv"] = value_at(t, _col(data, f"vpdf_{cell}"), tr) * 1e3
+    for cell in ("d2", "d24"):
+        tr = ready[cell]
+        pad = _col(data, f"vpad_{cell}")
+        isup = _col(data, f"isup_{cell}")
+        early = [k for k, x in enumerate(t) if x < tr]
+        out[f"pad_early_{cell}_mv"] = max(pad[k] for k in early) * 1e3
+        out[f"isup_early_{cell}_ma"] = max(isup[k] for k in early) * 1e3
+        out[f"isup_peak_{cell}_ma"] = peak(isup) * 1e3
+        td = tr + DRIVE_AFTER
+        if td > t[-1]:
+            raise PostError(f"cell {cell}: the run ends before {td * 1e6:.3f} us")
+        out[f"drive_{cell}"] = value_at(t, pad, td) / value_at(t, _col(data, f"vdd_{cell}"), td)
+    ext = _col(data, "vext")
+    edges = [e for e in crossings(t, ext, 0.5 * max(ext)) if e + EDGE_PERIOD <= t[-1]]
+    for cell in ("t2", "t24"):
+        tr = ready[cell]
+        ipad = _col(data, f"ipad_{cell}")
+        after = [e for e in edges if e >= tr]
+        before = [e for e in edges if e < tr]
+        if len(after) < 2:
+            raise PostError(f"cell {cell}: {len(after)} external edges after the ready time, "
+                            "not two or more")
+        if not before:
+            raise PostError(f"cell {cell}: no external edge before the ready time")
+        out[f"edge_{cell}_ua"] = max(mean_abs(t, ipad, e + EDGE_SETTLE, e + EDGE_MEAN_END)
+                                     for e in after) * 1e6
+        out[f"q_edge_{cell}_pc"] = max(integral_abs(t, ipad, e + EDGE_SETTLE, e + EDGE_PERIOD)
+                                       for e in before) * 1e12
+        out[f"edges_after_{cell}"] = len(after)
+    cells = ("d2", "d24", "t2", "t24")
+    out["ready_us"] = max(out[f"ready_{c}_us"] for c in cells)
+    out["keeper_on_us"] = max(out[f"keeper_on_{c}_us"] for c in cells)
+    out["ndf_gap_mv"] = max(out[f"ndf_gap_{c}_mv"] for c in cells)
+    out["pdf_ready_mv"] = max(out[f"pdf_{c}_mv"] for c in cells)
+    out["pad_early_mv"] = max(out[f"pad_early_{c}_mv"] for c in ("d2", "d24"))
+    out["drive_frac"] = min(out[f"drive_{c}"] for c in ("d2", "d24"))
+    out["isup_early_ma"] = max(out[f"isup_early_{c}_ma"] for c in ("d2", "d24"))
+    out["isup_peak_ma"] = max(out[f"isup_peak_{c}_ma"] for c in ("d2", "d24"))
+    out["edge_ua"] = max(out[f"edge_{c}_ua"] for c in ("t2", "t24"))
+    out["q_edge_pc"] = max(out[f"q_edge_{c}_pc"] for c in ("t2", "t24"))
+    return out
+
+
 def main(argv: List[str]) -> int:
-    if len(argv) != 1 or argv[0] not in ("zap_ps", "zap_nd", "ramp", "func", "fingers"):
-        print("usage: python3 -m laidra.post zap_ps|zap_nd|ramp|func|fingers", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in ("zap_ps", "zap_nd", "ramp", "func", "powerup",
+                                         "fingers"):
+        print("usage: python3 -m laidra.post zap_ps|zap_nd|ramp|func|powerup|fingers",
+              file=sys.stderr)
         return 2
     try:
         bench = argv[0]
@@ -279,6 +361,8 @@ def main(argv: List[str]) -> int:
             figs = zap(bench[4:], run)
         elif bench == "ramp":
             figs = ramp(run)
+        elif bench == "powerup":
+            figs = powerup(run)
         else:
             figs = func(run)
     except (PostError, MeasureError, OSError, func_pattern.PatternError) as e:

@@ -342,7 +342,7 @@ wire(M1, [(RX[1] + 0.25, 21.675), (-14.4, 21.675), (-14.4, 5.0), (CX - 0.6, 5.0)
 wire(M1, [(-14.4, 17.0), (MX + 0.9, 17.0), (MX + 0.9, 16.23)], 0.3)
 label("m1", -14.4, 17.0, "NDF")
 
-# bleeder-switch buffer: PDF -> inverter -> pdfb -> inverter -> nbl (nfet 0.42, pfet 0.55, L 0.15)
+# bleeder-switch buffer: NRDY -> inverter -> pdfb -> inverter -> nbl (nfet 0.42, pfet 0.55, L 0.15)
 IX = [-30.0, -27.5]
 NY, PY = 1.0, 3.0
 rect(NWELL, IX[0] - 0.5, 2.7, IX[1] + 1.65, 4.9)
@@ -367,7 +367,7 @@ for i, x0 in enumerate(IX):
 rect(LI, IX[0] + 0.9, 1.835, IX[1] + 0.25, 2.165)                    # pdfb
 stack(IX[0] + 0.25, 2.0, "li", "m1")
 rect(M1, IX[0] - 1.0, 1.8, IX[0] + 0.45, 2.2)
-label("m1", IX[0] - 0.8, 2.0, "PDF")
+label("m1", IX[0] - 0.8, 2.0, "NRDY")
 stack(IX[1] + 0.9, 2.6, "li", "m2")                                   # nbl up to the switch row
 wire(M2, [(IX[1] + 0.9, 2.6), (XL + 0.9, 2.6)], 0.4)
 # VDD: the buffer's n-tap to MR1's n-tap

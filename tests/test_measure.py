@@ -154,3 +154,29 @@ def test_rise_and_decay_refuse_a_flat_record():
         m.rise_time(t, [0.0, 0.0, 0.0])
     with pytest.raises(m.MeasureError):
         m.decay_time(t, [0.0, 0.0, 0.0])
+
+
+def test_integral_and_mean_abs_known_answer_and_sign_change():
+    t = [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert m.integral_abs(t, [2.0] * 5, 1.0, 3.0) == pytest.approx(4.0)
+    assert m.mean_abs(t, [-2.0] * 5, 0.5, 3.5) == pytest.approx(2.0)
+    # +1 to -1 across one step: two triangles of 0.25 each, not a cancelling zero
+    assert m.integral_abs([0.0, 1.0], [1.0, -1.0], 0.0, 1.0) == pytest.approx(0.5)
+    # a ramp 0..4 over 0..4: |v| from 1 to 3 is 4; ends interpolated between samples
+    assert m.integral_abs(t, t, 1.5, 2.5) == pytest.approx(2.0)
+
+
+def test_integral_refuses_a_window_outside_the_record():
+    t = [0.0, 1.0, 2.0]
+    with pytest.raises(m.MeasureError):
+        m.integral_abs(t, [1.0] * 3, 1.0, 2.5)
+    with pytest.raises(m.MeasureError):
+        m.integral_abs(t, [1.0] * 3, 1.0, 1.0)
+    with pytest.raises(m.MeasureError):
+        m.integral_abs(t, [1.0, float("nan"), 1.0], 0.0, 2.0)
+
+
+def test_crossings_both_directions_in_order():
+    t = [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert m.crossings(t, [0.0, 2.0, 2.0, 0.0, 2.0], 1.0) == pytest.approx([0.5, 2.5, 3.5])
+    assert m.crossings(t, [0.0] * 5, 1.0) == []

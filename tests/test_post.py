@@ -239,3 +239,95 @@ def test_func_counts_a_pad_that_never_releases(tmp_path):
 def test_func_refuses_a_cell_that_is_not_ready(tmp_path):
     with pytest.raises(post.PostError):
         post.func(func_folder(tmp_path, perfect, ready=False))
+
+
+def powerup_folder(tmp_path, ready=None, q_ma=None, after_na=None, pad_early=None, t_end=10e-6):
+    """A synthetic powerup run: supplies ramp to 1.8 V in 1 us; each cell's RDY rises at its ready
+    time with NDF 50 mV under VDD then; the driven pads sit at pad_early before ready and at VDD
+    from 10 ns after it; each tristate pad passes q_ma for 100 ns after every edge before its
+    ready time and a steady after_na after it."""
+    ready = ready or {"d2": 4e-6, "d24": 4.5e-6, "t2": 4e-6, "t24": 4e-6}
+    q_ma = q_ma or {"t2": 1.0, "t24": 1.0}
+    after_na = after_na or {"t2": 10.0, "t24": 10.0}
+    pad_early = pad_early or {"d2": 0.1, "d24": 0.1}
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    (tmp_path / "run.log").write_text("vth_n = 0.6\n")
+    dt = 5e-9
+    t = [k * dt for k in range(int(round(t_end / dt)) + 1)]
+    vdd = [min(x / 1e-6, 1.0) * 1.8 for x in t]
+    edges = [1e-6 + k * 250e-9 for k in range(40)]
+    ext = [1.8 if x >= 1e-6 and int((x - 1e-6 + 1e-12) / 250e-9) % 2 == 0 else 0.0 for x in t]
+    cols = {"time": t, "vext": ext}
+    for c, tr in ready.items():
+        cols[f"vdd_{c}"] = vdd
+        cols[f"vrdy_{c}"] = [v if x >= tr else 0.0 for x, v in zip(t, vdd)]
+        # NDF: 0 V, at threshold (0.6 V) at 2 us, 50 mV under VDD at the ready time, then VDD
+        cols[f"vndf_{c}"] = [0.6 * x / 2e-6 if x < 2e-6 else
+                             min(0.6 + (1.75 - 0.6) * (x - 2e-6) / (tr - 2e-6), 1.8) for x in t]
+        cols[f"vpdf_{c}"] = [0.01] * len(t)
+    for c in ("d2", "d24"):
+        tr = ready[c]
+        cols[f"vpad_{c}"] = [pad_early[c] if x < tr + 10e-9 else 1.8 for x in t]
+        cols[f"isup_{c}"] = [2e-3 if tr <= x < tr + 20e-9 else 1e-4 for x in t]
+    for c in ("t2", "t24"):
+        tr = ready[c]
+        i = []
+        for x in t:
+            last = max((e for e in edges if e <= x), default=None)
+            if last is not None and last < tr and x - last < 100e-9:
+                i.append(q_ma[c] * 1e-3)
+            elif x >= tr:
+                i.append(after_na[c] * 1e-9)
+            else:
+                i.append(0.0)
+        cols[f"ipad_{c}"] = i
+    write_dat(tmp_path / "powerup.dat", cols)
+    return tmp_path
+
+
+def test_powerup_known_answer(tmp_path):
+    out = post.powerup(powerup_folder(tmp_path))
+    assert out["ready_us"] == pytest.approx(4.5, abs=0.01)
+    assert out["keeper_on_us"] == pytest.approx(2.0, abs=0.01)
+    assert out["ndf_gap_mv"] == pytest.approx(50.0, abs=2.0)
+    assert out["pdf_ready_mv"] == pytest.approx(10.0)
+    assert out["pad_early_mv"] == pytest.approx(100.0)
+    assert out["drive_frac"] == pytest.approx(1.0)
+    assert out["isup_early_ma"] == pytest.approx(0.1)
+    assert out["isup_peak_ma"] == pytest.approx(2.0)
+    assert out["edge_ua"] == pytest.approx(0.01, rel=0.01)
+    # 1 mA for the 80 ns between 20 ns and 100 ns after an edge: 80 pC
+    assert out["q_edge_pc"] == pytest.approx(80.0, rel=0.08)
+
+
+def test_powerup_takes_the_worse_cell_in_either_order(tmp_path):
+    a = post.powerup(powerup_folder(tmp_path / "a", q_ma={"t2": 2.0, "t24": 1.0},
+                                    after_na={"t2": 10.0, "t24": 500.0},
+                                    pad_early={"d2": 0.15, "d24": 0.05}))
+    b = post.powerup(powerup_folder(tmp_path / "b", q_ma={"t2": 1.0, "t24": 2.0},
+                                    after_na={"t2": 500.0, "t24": 10.0},
+                                    pad_early={"d2": 0.05, "d24": 0.15}))
+    for out in (a, b):
+        assert out["q_edge_pc"] == pytest.approx(160.0, rel=0.08)
+        assert out["edge_ua"] == pytest.approx(0.5, rel=0.01)
+        assert out["pad_early_mv"] == pytest.approx(150.0)
+
+
+def test_powerup_fails_on_missing_or_garbled_input(tmp_path):
+    d = powerup_folder(tmp_path / "late", ready={"d2": 4e-6, "d24": 4e-6, "t2": 4e-6,
+                                                 "t24": 9.9e-6})
+    with pytest.raises(post.PostError):                 # fewer than two edges after ready
+        post.powerup(d)
+    d = powerup_folder(tmp_path / "never", ready={"d2": 4e-6, "d24": 11e-6, "t2": 4e-6,
+                                                  "t24": 4e-6})
+    with pytest.raises(post.PostError):                 # a cell never ready
+        post.powerup(d)
+    d = powerup_folder(tmp_path / "nolog")
+    (d / "run.log").write_text("nothing\n")
+    with pytest.raises(post.PostError):
+        post.powerup(d)
+    d = powerup_folder(tmp_path / "nocol")
+    text = (d / "powerup.dat").read_text().replace("vext", "vxxx", 1)
+    (d / "powerup.dat").write_text(text)
+    with pytest.raises(post.PostError):
+        post.powerup(d)
