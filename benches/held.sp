@@ -1,10 +1,7 @@
 * held: supply current of the Laidra pad driving and holding its pad, unloaded
-* Four cells, each on its own supply (a 1 us ramp through 1 Ohm): codes 2 and 24 mA, with A tied
-* low and high; OE tied high (through 1 kOhm, the core's driver), the pad unloaded. A wearable's hub
-* holds such outputs for hours (review of the first build, B-1), so the current is the static
-* budget's. It is averaged over 14-15 us, long after the ready time (about 5 us at ss), from a
-* settled transient, never the operating point. Prints idd_na (the worst of the four), each cell's
-* current, the 13-14 us means as a settling check, and NDF and PDF of one cell at 14 us.
+* Four cells on their own 1 us supply ramps: codes 2 and 24 mA, A low and high, OE high through
+* 1 kOhm (review of the first build, B-1: a hub holds such outputs for hours). The mean is taken over
+* 29-30 us of a settled transient, after the ready time and the ready replica's slow tail.
 .include ../ip/laidra_pad.spice
 .include code_pins.inc
 
@@ -40,19 +37,19 @@ XD24h P24h A24h OE24h DS0_24h DS1_24h DS2_24h V24h 0 laidra_pad
 .control
 set num_threads=1
 save v(P2l) v(P2h) v(P24l) v(P24h) v(xd2l.ndf) v(xd2l.pdf) i(Vs2l) i(Vs2h) i(Vs24l) i(Vs24h)
-tran 10n 15u 0 50n
-meas tran ndf_v find v(xd2l.ndf) at=14u
-meas tran pdf_v find v(xd2l.pdf) at=14u
-meas tran pad_2l_v find v(P2l) at=14u
-meas tran pad_2h_v find v(P2h) at=14u
-meas tran i2l_a avg i(Vs2l) from=14u to=15u
-meas tran i2h_a avg i(Vs2h) from=14u to=15u
-meas tran i24l_a avg i(Vs24l) from=14u to=15u
-meas tran i24h_a avg i(Vs24h) from=14u to=15u
-meas tran i2l_e_a avg i(Vs2l) from=13u to=14u
-meas tran i2h_e_a avg i(Vs2h) from=13u to=14u
-meas tran i24l_e_a avg i(Vs24l) from=13u to=14u
-meas tran i24h_e_a avg i(Vs24h) from=13u to=14u
+tran 10n 30u 0 50n
+meas tran ndf_v find v(xd2l.ndf) at=29u
+meas tran pdf_v find v(xd2l.pdf) at=29u
+meas tran pad_2l_v find v(P2l) at=29u
+meas tran pad_2h_v find v(P2h) at=29u
+meas tran i2l_a avg i(Vs2l) from=29u to=30u
+meas tran i2h_a avg i(Vs2h) from=29u to=30u
+meas tran i24l_a avg i(Vs24l) from=29u to=30u
+meas tran i24h_a avg i(Vs24h) from=29u to=30u
+meas tran i2l_e_a avg i(Vs2l) from=28u to=29u
+meas tran i2h_e_a avg i(Vs2h) from=28u to=29u
+meas tran i24l_e_a avg i(Vs24l) from=28u to=29u
+meas tran i24h_e_a avg i(Vs24h) from=28u to=29u
 let idd_2_lo_na = -i2l_a * 1e9
 let idd_2_hi_na = -i2h_a * 1e9
 let idd_24_lo_na = -i24l_a * 1e9

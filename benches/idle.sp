@@ -1,10 +1,7 @@
-* idle: static supply current of the Laidra pad, tristate (OE = 0, A = 0), from a settled transient.
-* Four cells, each on its own supply (a 1 us ramp through 1 Ohm): codes 2 and 24 mA with the pad held
-* at VSS, and the same with the pad held at VDD (a bench source that follows the supply ramp). The
-* current into each VDD pin is averaged over 14-15 us, long after the ready time (about 4 us at tt,
-* 5 us at ss: NDF charges through MR1), never taken from the operating point. Prints idd_na (the
-* worse of codes 2 and 24 with the pad at VSS), idd_pad_vdd_na (the same with the pad at VDD), each
-* cell's current, and the 13-14 us means of the pad-at-VSS cells as a check that it has settled.
+* idle: static supply current of the Laidra pad, tristate (OE = 0, A = 0)
+* Four cells on their own 1 us supply ramps: codes 2 and 24 mA, pad held at VSS and at VDD. The mean
+* is taken over 29-30 us of a settled transient, after the ready time and the ready replica's slow
+* tail (about 10 nA at 14 us, tt), never from the operating point.
 .include ../ip/laidra_pad.spice
 * code 2 mA, pad at VSS
 Vsup2 sup2 0 pwl(0 0 1u {vdd})
@@ -48,15 +45,15 @@ Vpad24v PAD24v 0 pwl(0 0 1u {vdd})
 XDUT24v PAD24v A24v OE24v DS0_24v DS1_24v DS2_24v VDD24v 0 laidra_pad
 .control
 set num_threads=1
-tran 10n 15u 0 50n
-meas tran ndf_v find v(xdut2.ndf) at=14u
-meas tran pdf_v find v(xdut2.pdf) at=14u
-meas tran i2_a avg i(Vsup2) from=14u to=15u
-meas tran i24_a avg i(Vsup24) from=14u to=15u
-meas tran i2v_a avg i(Vsup2v) from=14u to=15u
-meas tran i24v_a avg i(Vsup24v) from=14u to=15u
-meas tran i2_early_a avg i(Vsup2) from=13u to=14u
-meas tran i24_early_a avg i(Vsup24) from=13u to=14u
+tran 10n 30u 0 50n
+meas tran ndf_v find v(xdut2.ndf) at=29u
+meas tran pdf_v find v(xdut2.pdf) at=29u
+meas tran i2_a avg i(Vsup2) from=29u to=30u
+meas tran i24_a avg i(Vsup24) from=29u to=30u
+meas tran i2v_a avg i(Vsup2v) from=29u to=30u
+meas tran i24v_a avg i(Vsup24v) from=29u to=30u
+meas tran i2_early_a avg i(Vsup2) from=28u to=29u
+meas tran i24_early_a avg i(Vsup24) from=28u to=29u
 let idd_2_na = -i2_a * 1e9
 let idd_24_na = -i24_a * 1e9
 let idd_2_early_na = -i2_early_a * 1e9

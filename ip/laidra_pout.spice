@@ -1,9 +1,12 @@
 * laidra_pout: PMOS output fingers
-.subckt laidra_pout PAD VDD PG0 PG1 PG2 PG3 PG4 VSS NDF CG
-* bleeder switch gate swg: NOR of NDF and the clamp gate CG, then an inverter; low only before
-* ready with the clamp off (supply ramp), high once ready and in both zaps
-XNn1 nx NDF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: NDF's load here
+.subckt laidra_pout PAD VDD PG0 PG1 PG2 PG3 PG4 VSS NDF RDY CG
+* bleeder switch gate swg: nx = NOT((NDF & RDY) | CG), then an inverter; low (bleeders on) until
+* both keepers are ready with the clamp off (supply ramp, R3-2), high once ready and in both zaps.
+* NDF in series with RDY keeps the pull-down off early in the ramp, where RDY is not yet defined.
+XNn1 nx NDF nxs VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: NDF's load here
+XNn3 nxs RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 XNp1 nx NDF nxm VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ L 0.2: 50 pA off at ff_hot
+XNp3 nx RDY nxm VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ L 0.2, as XNp1
 XNn2 nx CG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 XNp2 nxm CG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ L 0.15: CG sits 0.1-0.2 V up early in the ramp
 XIn swg nx VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ holds swg low from VDD 0.4 V
@@ -55,8 +58,4 @@ XRB10 PG4 pb4 VDD sky130_fd_pr__res_high_po_0p35 l=100  $ bleeder, about 110 kOh
 XM11 PAD PG4 VDD VDD sky130_fd_pr__pfet_01v8 w=86 l=0.18 ad=68.8 as=24.94 pd=173.6 ps=172.58  $ 2.42 mA at ss_hot, 0.162 V; L 0.18 for leakage
 XMC11 VSS PG4 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ coupling to VSS, 250 fF; depleted while PG is under threshold
 XRB11 PG4 pb4 VDD sky130_fd_pr__res_high_po_0p35 l=100  $ bleeder, about 110 kOhm
-* estimated wire loads (estimates): pad bus over 12 fingers, about 200 um of wide metal;
-* switch-gate line along the row, about 120 um of metal 1
-cw_pad PAD VDD 30f
-cw_swg swg VSS 5f
 .ends laidra_pout
