@@ -1,14 +1,10 @@
-* codes: measured over rated current at every drive code of the Laidra pad, both directions.
-* Five cells, codes 2, 4, 8, 12 and 24 mA (DS2 DS1 DS0 = 000, 001, 010, 011, 100), each on its own
-* supply: a 1 us ramp through 1 Ohm. OE and the code pins follow the supply through 1 kOhm; A (shared,
-* through 1 kOhm to each cell) is low, then high at 12 us. A bench source on each pad holds it at
-* 0.1 * VDD while the cells sink, then at 0.9 * VDD while they source (it follows the supply ramp, so
-* the pad diodes never conduct). Currents are means over 100 ns after the cells' ready time (about
-* 4 us at tt, 5 us at ss: NDF charges through MR1, and the predriver holds every finger off until
-* NDF is high and PDF low; the deck prints NDF and PDF of the 2 mA cell before the sink window).
-* Prints each ratio (sink_rN, source_rN: current over N mA) and worst_ratio, the least of the ten.
+* codes: every drive code of the Laidra pad against its rating
+* Five cells, codes 2 to 24 mA, each on its own 1 us supply ramp, their pads held at 0.1 VDD and
+* then at 0.9 VDD from 12 us, long after the ready time: each code must sink and source at least
+* 1.1 times its rating at tt (codes_typ).
 .include ../ip/laidra_pad.spice
-* A: low, then high at 12 us (0.5 ns edge)
+* A: low, then high at 12 us (0.5 ns edge); OE and the code pins follow the supply through
+* 1 kOhm; each pad's source follows the supply ramp, so the pad diodes never conduct
 Va as 0 pwl(0 0 12u 0 12.0005u {vdd})
 * code 2 mA: DS2 DS1 DS0 = 000
 Vsup2 sup2 0 pwl(0 0 1u {vdd})

@@ -1,12 +1,7 @@
-* drive: sink and source current of the Laidra pad at one drive code (deck parameter code, in mA:
-* 2, 4, 8, 12 or 24; default 2). VDD ramps from 0 in 1 us through 1 Ohm; OE and the code pins
-* follow the supply through 1 kOhm (the core's drivers and ties); A is low, then high at tsw.
-* A bench source holds the pad at 0.1 * VDD while the cell sinks, then at 0.9 * VDD while it
-* sources (it follows the supply ramp, so the pad diodes never conduct). Each current is the mean
-* over 100 ns after the cell's ready time: NDF charges through MR1 for microseconds (about 4 us at
-* tt, 5 us at ss), and the predriver holds every finger off until NDF is high and PDF low. The
-* deck prints NDF and PDF just before the sink window and the times they became ready
-* (ready_n_s: NDF last crosses VDD - 0.2 V; ready_p_s: PDF last crosses 0.2 V).
+* drive: sink and source current of the Laidra pad at one drive code
+* The pad is held at 0.1 VDD while A is low, then at 0.9 VDD while A is high, long after the ready
+* time, with OE = 1: the sink and source rows at code 2 mA, and the datasheet's drive table at
+* every code (deck parameter code, in mA).
 .include ../ip/laidra_pad.spice
 .include code_pins.inc
 .param code=2
@@ -32,6 +27,8 @@ tran 5n 12.2u 0 50n
 let isink = -i(Vpad)
 let isrc = i(Vpad)
 let ndfm = v(xdut.ndf) - v(VDD)
+* NDF and PDF just before the sink window, and when each last crossed its level (ready_n_s:
+* NDF at VDD - 0.2 V; ready_p_s: PDF at 0.2 V)
 meas tran ndf_v find v(xdut.ndf) at=11.89u
 meas tran pdf_v find v(xdut.pdf) at=11.89u
 meas tran ready_n_s when ndfm=-0.2 cross=last

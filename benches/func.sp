@@ -1,15 +1,7 @@
-* func: the Laidra pad's main function on transistors, codes 2 and 24 mA side by side.
-* Stimulus from benches/func_stim.inc (written by `python3 -m laidra.func_pattern`): 16 bits of
-* PRBS-7 at 20 Mb/s from 40 us on, OE low for some bits with A at both levels, and an unjudged
-* 400 ns OE-low slot wherever OE falls after a driven bit. A and OE reach both cells through two
-* kit-transistor inverters in series (sense kept; inverter sizes as the kit's inv_1 then inv_2),
-* powered from the core's share of the supply. Supply: one 1 us ramp, through 1 Ohm to each cell and
-* to the core inverters. Each pad drives 10 pF and 10 kOhm to a VDD/2 source. The pattern starts
-* long after the ready time (about 4 us at tt, 5 us at ss; the post script checks NDF and PDF at
-* the start). Writes func.dat (time vpad_2 vpad_24 vdd vndf_2 vpdf_2) for `python3 -m laidra.post
-* func`, which prints the bit errors. The deck prints OE-to-pad and A-to-pad delays, the time OE
-* takes to turn a driven finger row off, the NFOOT and PHEAD bounce over the pattern, and the
-* largest kick on the unused gates at code 2 mA (ng_kick_v above VSS, pg_kick_v below VDD).
+* func: the Laidra pad's function on transistors, codes 2 and 24 mA side by side
+* A PRBS-7 pattern at 20 Mb/s with OE low for some bits (func_stim.inc), through two kit inverters,
+* into 10 pF and 10 kOhm to VDD/2, long after the ready time: every bit must reach its level (func
+* row; laidra.post func reads func.dat), which exercises tristate and OE switching (DR-8).
 .include ../ip/laidra_pad.spice
 .include func_stim.inc
 .csparam vdd_c = {vdd}

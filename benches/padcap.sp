@@ -1,14 +1,7 @@
-* padcap: small-signal capacitance of the Laidra pad, tristate (OE = 0, A = 0, code 2 mA), at VDD/2.
-* VDD ramps from 0 in 1 us through 1 Ohm; A, OE and the code pins are tied to VSS through 1 kOhm
-* (the core's driver and the chip's ties). A bench source holds the pad at VDD/2 - 50 mV through
-* 1 kOhm (it follows the supply ramp, so the pad diodes never conduct) until 12 us, long after the
-* ready time (about 4 us at tt, 5 us at ss: NDF charges through MR1). It then ramps the source up
-* by 100 mV in 200 ns and back down in 200 ns (0.5 V/us). Over the settled middle of each slope
-* (1 kOhm times a few pF settles in nanoseconds) the deck averages the current into the pad and
-* takes the pad's own slope; the difference of the two halves cancels the pad's leakage:
+* padcap: small-signal capacitance of the tristate Laidra pad at VDD/2
+* After the ready time a source through 1 kOhm moves the pad 100 mV up and back at 0.5 V/us; the
+* two slopes' mean currents over the pad's two slopes cancel its leakage (stretch row cpad):
 *   C = (I_up - I_down) / (dV/dt_up - dV/dt_down).
-* Prints cpad_pf, the pad's slopes and currents, and NDF and PDF just before the ramp; cpad_pf is
-* printed only when the cell is ready (NDF >= VDD - 0.2 V, PDF <= 0.2 V), else the figure is missing.
 .include ../ip/laidra_pad.spice
 .csparam vdd_c = {vdd}
 XDUT PAD A OE DS0 DS1 DS2 VDD 0 laidra_pad

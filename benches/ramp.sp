@@ -1,14 +1,11 @@
-* ramp: power-up of the Laidra pad, output tristate, at codes 2 mA and 24 mA (one cell each).
-* VDD ramps from 0 to 1.98 V in 1 us (the specification's ramp, the same at every corner) through
-* 1 Ohm from its own supply; A and OE are tied to VSS through 1 kOhm (the core's driver), the code
-* pins through 1 kOhm (code 2 mA: DS = 000; code 24 mA: DS = 100, DS2 tied to the cell's VDD).
-* Each pad is loaded by 10 pF and 1 MOhm to VSS. Start from rest: every node at 0 V (uic). The run
-* lasts until both keepers are on (NDF >= VDD - 0.2 V, PDF <= 0.2 V) and the pad has peaked;
-* the post script laidra.post ramp prints clamp_peak_ma, glitch_mv, ready_n_us and ready_p_us
-* from ramp.dat. iclamp is the drain current of the clamp's big nfet (all 20 fingers: the kit
-* model's id includes the multiplier m).
+* ramp: power-up of the tristate Laidra pad, codes 2 and 24 mA
+* VDD ramps from rest to 1.98 V in 1 us at every corner (the specification's ramp), OE = A = 0, each
+* pad on 10 pF and 1 MOhm to VSS, until both keepers are on and the pad has peaked: the pad glitch
+* and the clamp's current while the keepers are off (laidra.post ramp reads ramp.dat).
 .include ../ip/laidra_pad.spice
 .param vramp=1.98 tramp=1u tstop=40u
+* A and OE reach VSS through 1 kOhm (the core's driver), the code pins through 1 kOhm (code
+* 24 mA ties DS2 to the cell's VDD)
 
 * ---- code 2 mA ----
 Vsup2 sup2 0 pwl(0 0 {tramp} {vramp})
@@ -44,6 +41,8 @@ set wr_vecnames
 let vdd = v(VDD2)
 let vpad_2 = v(PAD2)
 let vpad_24 = v(PAD24)
+* iclamp: the drain current of the clamp's big nfet, all 20 fingers (the kit model's id
+* includes the multiplier m)
 let iclamp_2 = @m.xdut2.xclamp.xmb.msky130_fd_pr__nfet_01v8[id]
 let iclamp_24 = @m.xdut24.xclamp.xmb.msky130_fd_pr__nfet_01v8[id]
 let vndf_2 = v(xdut2.ndf)

@@ -1,11 +1,7 @@
-* zap_nd: ND-mode HBM stress on the Laidra pad at code 2 mA by default (deck parameter code), A = OE = 0.
-* Negative 500 V HBM into PAD, VDD grounded (node 0), VSS floating (200 pF to VDD stands for the rest
-* of the chip). Start from rest: every node at 0 V (uic). Prints the corner's pfet threshold (a
-* replica finger, Vsg at 100 nA * W/L with Vsd = 0.1 V, printed positive); the post script
-* laidra.post zap_nd then prints ton_ns (least over the unused groups G1..G4), hold_p_ns, rail and pad
-* peaks and the HBM peak current from zap_nd.dat. Every voltage is written with the sign it has in
-* this mode: vrail = V(VDD) - V(VSS), vpad = V(VDD) - V(PAD), vsgN = V(VDD) - V(PGN) (positive when
-* the finger is pulled on), vpdf = V(VDD) - V(PDF) (Mdp1's source-gate voltage), vndf = V(NDF) - V(VSS).
+* zap_nd: ND-mode HBM stress on the Laidra pad
+* -500 V HBM into the pad from rest (uic), VDD grounded, VSS floating, A = OE = 0, code 2 mA by
+* default (deck parameter code): the unused PMOS gates must be pulled on with the used one (nd_ton);
+* laidra.post zap_nd reads zap_nd.dat.
 .include ../ip/laidra_pad.spice
 .include hbm.inc
 .include code_pins.inc
@@ -43,7 +39,10 @@ meas dc vth_p when i(Vrd)=-47.778e-6
 tran 0.2n 1000n uic
 set wr_singlescale
 set wr_vecnames
-* pad current out of the pad into the negative source (positive in this mode)
+* every voltage with the sign it has in this mode: vrail = V(VDD) - V(VSS), vpad = V(VDD) -
+* V(PAD), vsgN = V(VDD) - V(PGN) (positive when the finger is pulled on), vpdf = V(VDD) - V(PDF)
+* (Mdp1's source-gate voltage), vndf = V(NDF) - V(VSS); the pad current out of the pad into
+* the negative source (positive in this mode)
 let ipad = i(Vmeter)
 let vrail = -v(VSS)
 let vpad = -v(PAD)

@@ -1,9 +1,7 @@
-* zap_ps: PS-mode HBM stress on the Laidra pad at code 2 mA by default (deck parameter code), A = OE = 0.
-* Positive 500 V HBM into PAD, VSS grounded, VDD floating (200 pF to VSS stands for the rest of the
-* chip). Start from rest: every node at 0 V (uic). Prints the corner's nfet threshold (a replica
-* finger, Vgs at 100 nA * W/L with Vds = 0.1 V); the post script laidra.post zap_ps then prints
-* ton_ns (least over the unused groups G1..G4), share, hold_n_ns, rail and pad peaks and the HBM
-* peak current from zap_ps.dat.
+* zap_ps: PS-mode HBM stress on the Laidra pad
+* 500 V HBM into the pad from rest (uic), VSS grounded, VDD floating, A = OE = 0, code 2 mA by
+* default (deck parameter code): the unused NMOS gates must float up with the used one (ps_ton) and
+* the twelve fingers share the current (ps_share); laidra.post zap_ps reads zap_ps.dat.
 .include ../ip/laidra_pad.spice
 .include hbm.inc
 .include code_pins.inc

@@ -1,13 +1,19 @@
 Laidra: design review table
 ===========================
 
-Each finding of the plan's review (DR-1 to DR-9), of its second round (R2-1, R2-2) and of the
-review of the first build (B-1 to B-11), with the test or run that shows it and its status.
+Each finding of the plan's review (DR-1 to DR-9), of its second round (R2-1, R2-2), of the
+review of the first build (B-1 to B-11), of the review of the built cell (R3-1 to R3-4) and of the
+review of the plan's new parts (P4-1, P4-2, P4-5 to P4-7), with the test or run that shows it and
+its status. P4-3 and P4-4 concern the input mode, which is not built; they have no row yet.
 "Run" names a bench of ``signoff/laidra.toml`` (``signoff sim signoff/laidra.toml BENCH --corner
 CORNER``) or a make target. "Schematic" means every block as kit transistors; "extracted" means
 the NMOS core (``laidra_ncore``) as its C-only extraction with the rest schematic. Status words:
 **met** (shown by the named run at the corners named), **fixed** (a case found and mended, kept as
-a row), **open** (run, not met everywhere; in ``signoff/pending``), **not built**.
+a row), **open** (run, not met everywhere; in ``signoff/pending``), **not built**. "CI" without a
+date is the run of 2026-12-23, on the cell before the power-up repair (R3-1, R3-2); the power-up
+figures come from ``signoff sim signoff/laidra.toml powerup --corner C`` at each corner on the
+repaired cell (schematic with the extracted core), outside CI. A figure marked *to be filled*
+comes from a run not made yet.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +34,8 @@ a row), **open** (run, not met everywhere; in ``signoff/pending``), **not built*
      - ``ramp`` prints ready_n_us and ready_p_us; ``drive`` prints ready_n_s and ready_p_s at the
        corner's own supply; drive, codes, idle, held and func measure after the ready time
      - met: ready 3.11 / 1.53 us at tt, at most 3.49 / 1.76 us (ss_hot) in the ramp bench; the
-       datasheet states the drive bench's ready times at each corner's own supply
+       printed ready time is now the ready signal RDY's, from ``powerup`` (R3-1, P4-2): 4.57 us at
+       tt, at most 6.52 us (ss_hot)
    * - DR-3
      - The shortest hold is at the highest stress rail; rail at most 3 V
      - ``zap_ps`` and ``zap_nd`` print rail_peak_v, pad_peak_v, ipk_a, hold_n_ns, hold_p_ns;
@@ -80,7 +87,9 @@ a row), **open** (run, not met everywhere; in ``signoff/pending``), **not built*
      - ``held`` bench (codes 2 and 24, A at both levels, OE = 1, unloaded pad, settled transient);
        rows held_idd (tt) and held_idd_ff_hot (stretch)
      - fixed: 0.80 nA at tt, 68 nA at ff_hot (first build 48 uA at tt); NMOS bleeders switched
-       from a buffered PDF, PMOS bleeders from a NOR of NDF and the clamp gate (notes 17-21)
+       from a buffered PDF, PMOS bleeders from a NOR of NDF and the clamp gate (notes 17-21); since
+       the power-up repair from NRDY and from NOT((NDF & RDY) | CG) (R3-2), with the held bench's
+       window at 29-30 us, not yet rerun in CI
    * - B-2
      - Crossing: ramp at ff, 70 C, high res and cap: 239 mV
      - every bench at six crossings (design notes, "Crossings"); project corner ff_hot_rc_high with
@@ -101,8 +110,9 @@ a row), **open** (run, not met everywhere; in ``signoff/pending``), **not built*
      - met
    * - B-6
      - Switch gates on NDF and PDF would couple them across the keepers' thresholds
-     - NMOS switches from PDF through two minimum inverters; PMOS switches from a minimum NOR
-       input on NDF; ``zap_ps`` and ``zap_nd`` print hold_n_ns and hold_p_ns
+     - NMOS switches from PDF (since the power-up repair NRDY) through two minimum inverters;
+       PMOS switches from a minimum gate input on NDF; ``zap_ps`` and ``zap_nd`` print hold_n_ns
+       and hold_p_ns
      - met: both keepers held for the whole 1 us run at every corner
    * - B-7
      - A long-channel switch passes too little in the ramp
@@ -114,9 +124,11 @@ a row), **open** (run, not met everywhere; in ``signoff/pending``), **not built*
      - met (printed); the datasheet quotes it ("Ready time and power-up")
    * - B-9
      - A switched bleeder needs the other side's node as a port
-     - PDF is a port of laidra_nout and laidra_ncore, NDF and CG of laidra_pout; LVS of the
-       drawn core (``signoff run signoff/laidra_ncore.toml``)
-     - met: LVS match, PDF labelled on metal 1
+     - PDF (since the power-up repair NRDY) is a port of laidra_nout and laidra_ncore, NDF and
+       CG (and now RDY) of laidra_pout; LVS of the drawn core (``signoff run
+       signoff/laidra_ncore.toml``)
+     - met in CI with PDF labelled on metal 1; the label is renamed NRDY, and LVS of the renamed
+       core is to be filled from the next CI run
    * - B-10
      - Twelve MIMs do not fit over the finger row
      - the MIMs in a chevron with equal met2 routes; ``zap_ps`` share on the extracted core
@@ -125,6 +137,67 @@ a row), **open** (run, not met everywhere; in ``signoff/pending``), **not built*
      - The func inverter's parameter named m
      - ``benches/func.sp``: the parameter is ``size``
      - fixed; func 0 errors
+   * - R3-1
+     - Power-up with OE = A = 1: the PMOS side enabled at PDF-ready while the NG nets float; the
+       cell fights itself (up to 10.5 mA at tt, 15.6 mA at ff_cold)
+     - ``powerup`` rows pu_pad_early, pu_drive, pu_ndf_gap, pu_pdf_ready at every corner; the
+       planted fault ``tests/faults/pmos_enable_without_ndf_ready.patch`` (kp from PDF-ready
+       alone), caught by pu_pad_early
+     - fixed (powerup, five corners, outside CI): one ready signal RDY, kn = kp = OE & RDY; pad
+       before ready at most 150.6 mV (ff_hot), over VDD at least 0.9999 200 ns after it, VDD -
+       NDF at the ready event at most 79.9 mV (ss_cold), PDF under 0.1 mV; the rows and the fault
+       in CI *to be filled*
+   * - R3-2
+     - Tristate pad in power-up: the NMOS bleeders switched off at PDF while Mdn1 is still off;
+       an external edge sunk at up to 1.18 mA for about 300 ns (ss_hot)
+     - ``powerup`` row pu_edge at every corner; the printed q_edge_pc and keeper_on_us; the
+       datasheet's "Power-up and ready time"
+     - fixed (powerup, five corners, outside CI): every bleeder on until RDY (NMOS switch gate
+       NRDY, PMOS NOT((NDF & RDY) | CG)); after the ready time at most 0.056 uA (ff_hot) against
+       1 uA; before it q_edge_pc at most 61.4 pC (ff_hot), keeper_on_us 1.26-2.15 us, stated in the
+       datasheet; pu_edge in CI *to be filled*
+   * - R3-3
+     - Datasheet said both kinds of bleeder are off in both zaps
+     - the datasheet, "What changed", item 3
+     - fixed: the sentence says the NMOS bleeders conduct in the zaps and set the PS on-time
+   * - R3-4
+     - nd_ton rests on the stress rail staying about 1 V above the MOS capacitor's hold
+     - ``zap_nd`` at every corner (nd_ton, nd_rail) in CI; the datasheet states the dependence
+       where the clamp is described ("What changed", item 5)
+     - met in CI: nd_ton at least 38.3 ns (ff_cold), nd_rail at most 2.23 V (ss_cold); rule: any
+       clamp change reruns zap_nd at every corner; CI on the repaired cell *to be filled*
+   * - P4-1
+     - Before Mdn1 is on, no bleeder keeps an external edge's sink under 1 uA
+     - ``powerup`` row pu_edge after the ready time at every corner; q_edge_pc and keeper_on_us
+       printed; the datasheet's "Power-up and ready time"
+     - fixed (powerup, five corners, outside CI): the row holds after the ready time; charge per
+       edge before it 28.5-61.4 pC and keeper on at 1.26-2.15 us, stated in the datasheet with the
+       reason no bleeder cures it
+   * - P4-2
+     - An NDF-ready inverter near VDD - abs(Vtp) readies the cell before Mdn1 can carry a 24 mA
+       edge
+     - ``powerup`` at codes 2 and 24 mA, every corner: rows pu_pad_early, pu_drive, pu_ndf_gap,
+       pu_pdf_ready; supply peak printed (isup_early_ma, isup_peak_ma); the planted fault
+       pmos_enable_without_ndf_ready
+     - fixed (powerup, five corners, outside CI): RDY waits for a replica of MR1 and MC1 three
+       times slower than NDF; ready 3.50-6.52 us, VDD - NDF at the event 44.0-79.9 mV, supply
+       peak before ready at most 0.133 mA (ff_cold); the cell before the repair drove the pad to
+       1.62 V (ss_hot) and 1.98 V (ff_cold) before its NDF-ready inverter fired; CI *to be filled*
+   * - P4-5
+     - The PMOS model must follow the clamp's time-out, not MR2's hold
+     - model bench, ND on-time against zap_nd at tt, project row
+     - not built (the model's ND rows are being built; ``signoff/pending`` row model_pmos);
+       agreement *to be filled*
+   * - P4-6
+     - The least ND margin found (ss, 0 C, low res and cap: 32.1 ns) lies outside the lock's
+       corners for the PMOS core
+     - a project corner with an nd_ton row in ``signoff/laidra.toml``, on the extracted PMOS core
+     - not built (the PMOS core is being drawn); nd_ton there *to be filled*
+   * - P4-7
+     - The drawn NMOS core (94 x 155 um) is over a 70 um pad pitch; no CI time for the new runs
+     - the datasheet's size statement ("Limits of the claim"); the closing CI run's time
+     - NMOS core 94.05 x 154.91 um stated against the 70 um pitch; the PMOS core's size and the
+       closing CI run's time (estimate: a few minutes over 22.5, within 30) *to be filled*
 
 Run cases (not rows)
 --------------------

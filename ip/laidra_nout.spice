@@ -3,10 +3,10 @@
 * bleeder switch gate: NRDY (laidra_ready) through two minimum inverters, so the twelve switch
 * gates do not load it (B-6); high until both keepers are ready (R3-2) and in the zaps, low once the
 * cell is ready
-XBI1n pdfb NRDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ minimum
-XBI1p pdfb NRDY VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.275 as=0.275 pd=2.1 ps=2.1  $ minimum
-XBI2n nbl pdfb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ 12 switch gates, about 20 fF
-XBI2p nbl pdfb VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.275 as=0.275 pd=2.1 ps=2.1  $ 12 switch gates, about 20 fF
+XBI1n nrdyb NRDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ minimum
+XBI1p nrdyb NRDY VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.275 as=0.275 pd=2.1 ps=2.1  $ minimum
+XBI2n nbl nrdyb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ 12 switch gates, about 20 fF
+XBI2p nbl nrdyb VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.275 as=0.275 pd=2.1 ps=2.1  $ 12 switch gates, about 20 fF
 * junction areas as drawn (layout/laidra_ncore.py): each drain 1.77 um wide (0.8 um contact to gate
 * on both sides; the pad diode) and each source 1.0 um, both shared by two fingers
 * group G0: 1 finger

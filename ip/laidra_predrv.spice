@@ -15,8 +15,9 @@
 * Static logic, no feedback beyond the break-before-make senses, which need the other side off.
 * pfets use L = 0.2 um: the kit's pfet_01v8 at L = 0.15 um leaks about 320 pA/um at tt and
 * 29 nA/um at ff_hot, at 0.2 um about 2 pA/um and 50 pA/um. nfets use L = 0.15 um (2 pA/um at tt).
-* Gate nets (loads): an nfet finger (about 20/0.15) is 40-60 fF, a pfet finger (about 57/0.15)
-* 120-170 fF, plus coupling capacitors and bleeders: sized for 80 fF and 300 fF a finger.
+* Gate nets (loads): an nfet finger (20/0.15) is 40-60 fF, a pfet finger (86/0.18) about 1.8 times
+* the gate area of the first cut's 57/0.15 (120-170 fF), plus coupling capacitors and bleeders: the
+* last stages are sized for 80 fF and 300 fF a finger.
 
 .subckt laidra_predrv A OE EN1 EN2 EN3 EN4 RDY NFOOT PHEAD NG0 NG1 NG2 NG3 NG4
 + PG0 PG1 PG2 PG3 PG4 VDD VSS

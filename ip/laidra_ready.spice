@@ -5,8 +5,9 @@
 * RDY = 0 and NRDY follows the floating supply.
 .subckt laidra_ready VDD VSS NDF PDF RDY NRDY
 * replica of MR1 and MC1: six 0.5/20 pfet segments (MR1 has two) into a twin of MC1, so RN lags
-* NDF by about three times; the built trip-high inverter then fires with VDD - NDF near 0.1 VDD,
-* where Mdn1 has its full overdrive (P4-2; the trip alone leaves 0.04 V of overdrive at ss_cold)
+* NDF by about three times; the trip-high inverter on RN then fires with VDD - NDF at 44-80 mV
+* (powerup, five corners), where Mdn1 has its full overdrive (P4-2: the trip on NDF alone comes at
+* about VDD - |Vtp|, 0.04 V of overdrive at ss_cold)
 XRr1 rn1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.225 as=0.225 pd=1.9 ps=1.9
 XRr2 rn2 VSS rn1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.225 as=0.225 pd=1.9 ps=1.9
 XRr3 rn3 VSS rn2 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.225 as=0.225 pd=1.9 ps=1.9

@@ -342,7 +342,7 @@ wire(M1, [(RX[1] + 0.25, 21.675), (-14.4, 21.675), (-14.4, 5.0), (CX - 0.6, 5.0)
 wire(M1, [(-14.4, 17.0), (MX + 0.9, 17.0), (MX + 0.9, 16.23)], 0.3)
 label("m1", -14.4, 17.0, "NDF")
 
-# bleeder-switch buffer: NRDY -> inverter -> pdfb -> inverter -> nbl (nfet 0.42, pfet 0.55, L 0.15)
+# bleeder-switch buffer: NRDY -> inverter -> nrdyb -> inverter -> nbl (nfet 0.42, pfet 0.55, L 0.15)
 IX = [-30.0, -27.5]
 NY, PY = 1.0, 3.0
 rect(NWELL, IX[0] - 0.5, 2.7, IX[1] + 1.65, 4.9)
@@ -364,7 +364,7 @@ for i, x0 in enumerate(IX):
     rect(LI, x0 + 0.085, 0.0, x0 + 0.415, NY + 0.375)                # nfet source down to VSS
     stack(x0 + 0.25, 0.0, "li", "m1")
     rect(M1, x0 + 0.05, -1.0, x0 + 0.45, 0.0)
-rect(LI, IX[0] + 0.9, 1.835, IX[1] + 0.25, 2.165)                    # pdfb
+rect(LI, IX[0] + 0.9, 1.835, IX[1] + 0.25, 2.165)                    # nrdyb
 stack(IX[0] + 0.25, 2.0, "li", "m1")
 rect(M1, IX[0] - 1.0, 1.8, IX[0] + 0.45, 2.2)
 label("m1", IX[0] - 0.8, 2.0, "NRDY")

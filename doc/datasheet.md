@@ -24,6 +24,15 @@ Every figure below names the run that made it and its view.
 | CI core | `signoff run signoff/laidra_ncore.toml` in the same CI run: DRC, LVS and C-only extraction of the drawn NMOS core, and its on-time row at tt, ss_cold and ff_hot |
 | plots | `make datasheet-plots J=2` (2026-12-23): `signoff sim signoff/laidra.toml zap_ps --corner tt --samples 0 -j 1 --out build/plots/zap_ps_tt`, the same for zap_nd (`--out build/plots/zap_nd_tt`), and `signoff sim signoff/laidra.toml drive --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at code=2,4,8,12,24 --samples 0 -j 2 --out build/plots/drive` |
 | static | `signoff sim signoff/laidra.toml idle held --corner ss_cold,ss_hot,ff_cold --samples 0 -j 1 --out build/plots/static` (2026-12-23): the static currents at the corners where CI does not run them |
+| powerup | `signoff sim signoff/laidra.toml powerup --corner C` at each of the five corners, on the cell with the ready block `laidra_ready` (schematic cell with the extracted NMOS core); a run outside CI |
+| drive, repaired | `signoff sim signoff/laidra.toml drive --corner tt --samples 0 -j 1`, on the cell with `laidra_ready`: sink 4.157 mA, source 3.539 mA at code 2 mA, tt |
+
+CI, CI core, plots and static ran the cell before the power-up repair (one ready signal for both
+sides, "Power-up and ready time"). The repair changes the pre-driver's enable, the bleeder switches'
+gates and the static current's averaging window, not the fingers, the keepers or the clamp; of the
+runs above only powerup and drive, repaired, are on the repaired cell, and drive, repaired, gives
+CI's sink and source at tt. Every other figure from CI, plots and static is from the cell before
+the repair and has not been rerun on it.
 
 Views. **Extracted**: the NMOS core `laidra_ncore` (the twelve nfet fingers with their coupling
 capacitors and switched bleeders, MR1, MC1, Mdn1) as its C-only extraction, with every other block
@@ -44,8 +53,8 @@ Top cell `laidra_pad PAD A OE DS0 DS1 DS2 VDD VSS` (`ip/laidra_pad.spice`).
 | pin | direction | meaning |
 |---|---|---|
 | PAD | output (high-impedance when OE = 0) | the pad; the fingers' drain junctions are its diodes to VDD and VSS |
-| A | input | data from the core: PAD follows A while OE = 1 |
-| OE | input | output enable: 1 drives PAD, 0 turns every finger off |
+| A | input | data from the core: PAD follows A while OE = 1, once the cell is ready |
+| OE | input | output enable: 1 drives PAD once the cell is ready, 0 turns every finger off |
 | DS0 | input, static | drive code, bit 0 |
 | DS1 | input, static | drive code, bit 1 |
 | DS2 | input, static | drive code, bit 2 |
@@ -53,7 +62,10 @@ Top cell `laidra_pad PAD A OE DS0 DS1 DS2 VDD VSS` (`ip/laidra_pad.spice`).
 | VSS | supply | ground; floats in an ND-mode discharge |
 
 Every NMOS body is VSS and every PMOS body VDD. A, OE and DS0..DS2 are CMOS inputs on VDD and VSS;
-the benches drive them through 1 kOhm.
+the benches drive them through 1 kOhm. Until the internal ready signal RDY rises after power-up
+(at most 6.52 us after the supply starts to ramp, ss_hot; "Power-up and ready time"), neither side
+drives, whatever A and OE are; an edge forced onto the pad from outside in that window passes a
+short pulse through the NMOS fingers (same section).
 
 ## Tying the code pins
 
@@ -148,10 +160,13 @@ tt, at most 127 mV and 9.1 mV (ff_hot), against thresholds of 0.58 V and more.
 
 ### Static current
 
-Supply current from a settled transient (mean over 14-15 us, long after the ready time), never an
-operating point; the worse of codes 2 and 24 mA. Idle: OE = 0, pad held at VSS (the specification's
-row) or at VDD. Held: OE = 1, pad unloaded and driven, codes 2 and 24 mA, A at both levels, the
-worst of the four. View: extracted. In nA.
+Supply current from a settled transient, never an operating point; the worse of codes 2 and 24 mA.
+Idle: OE = 0, pad held at VSS (the specification's row) or at VDD. Held: OE = 1, pad unloaded and
+driven, codes 2 and 24 mA, A at both levels, the worst of the four. View: extracted. In nA. The
+benches now average over 29-30 us: the ready replica of `laidra_ready` charges slowly after the
+ready time, and at tt its tail read 10.2 nA over 14-15 us and 0.715 nA over 29-30 us (idle bench,
+schematic with the extracted NMOS core). The table below is from the cell before the power-up repair
+(CI and static, 2026-12-23, mean over 14-15 us) and has not been rerun in the new window.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|
@@ -162,20 +177,68 @@ worst of the four. View: extracted. In nA.
 Limits: idle at most 150 nA at tt (row), at most 1 uA at ff_hot (stretch); held, the same as the
 project's rows.
 
-### Ready time and power-up
+### Power-up and ready time
 
-After the supply ramps from 0 to its final value, the keepers' nodes settle slowly: NDF charges
-through the long-channel MR1 and PDF discharges through MR2. Until NDF is within 0.2 V of VDD and
-PDF within 0.2 V of VSS, the pre-driver holds every finger off (the pad stays high-impedance
-whatever A and OE are). Ready time: from the start of a 1 us ramp to the corner's own supply until
-NDF last crosses VDD - 0.2 V (NMOS side) and PDF last crosses 0.2 V (PMOS side). Run: CI (drive
-bench, ready_n_s and ready_p_s, code 2 mA); view: extracted. The chip must not expect the pad to
-drive before the later of the two, the NMOS side's at every corner.
+After the supply ramps from 0, the keepers' nodes settle slowly: NDF charges through the
+long-channel MR1 and PDF discharges through MR2. One ready signal, RDY (block `laidra_ready`),
+enables both sides. RDY rises only when three things are true: NDF is past its trip-high inverter,
+PDF past its trip-low inverter, and a replica of MR1 and MC1 past the same trip-high inverter. The
+replica has six 0.5/20 um pfet segments where MR1 has two, into a twin of MC1, so it lags NDF
+about three times. It makes RDY wait until Mdn1 has its full overdrive. The trip-high inverter
+alone fires near VDD - |Vtp|, where Mdn1 sinks about 70 uA against the 1.8 mA that the twelve
+coupling capacitors push through NFOOT on a 24 mA edge. Until RDY rises, the pre-driver's enables
+kn = kp = OE & RDY are 0. Every last stage then rests in its off state (NG at NFOOT, PG at PHEAD),
+whatever A and OE are, and every bleeder stays on: the NMOS switches are gated by NRDY, the
+complement of RDY, and the PMOS switches by nx = NOT((NDF & RDY) | CG) through an inverter, with
+the clamp gate CG low in a supply ramp. Once RDY is high, both sides are enabled together and every
+bleeder is off.
 
-| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| ready, NMOS side (us) | 3.60 | 4.76 | 4.83 | 2.83 | 3.04 |
-| ready, PMOS side (us) | 1.58 | 1.59 | 1.89 | 1.39 | 1.64 |
+Ready time: from the start of the ramp until RDY settles above half the supply (`ready_us`). The
+chip must not expect the pad to drive before it: at most 6.52 us, at ss_hot. NMOS keeper on: the
+time NDF passes the corner's finger threshold (`keeper_on_us`). Bench `powerup`: four cells, each
+on its own 1 us ramp to the corner's supply through 1 Ohm, at codes 2 and 24 mA. Two have OE = A = 1
+from the start, their pads on 10 pF and 1 MOhm to VSS. Two are tristate (OE = A = 0), and another
+chip drives their pads through 1 kOhm with 1 ns edges, 0 to VDD and back, every 250 ns from the
+ramp's end on. Each figure is the worst over the cells that show it. Run: powerup (outside CI);
+view: extracted.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit (row) |
+|---|---|---|---|---|---|---|
+| ready time, RDY (us) | 4.57 | 5.79 | 6.52 | 3.50 | 4.05 | |
+| NMOS keeper on, NDF past the finger threshold (us) | 1.54 | 2.15 | 2.06 | 1.27 | 1.26 | |
+| VDD - NDF at the ready event (mV) | 59.8 | 79.9 | 48.2 | 63.0 | 44.0 | at most 300 (pu_ndf_gap) |
+| PDF at the ready event (mV) | < 0.1 | < 0.1 | < 0.1 | < 0.1 | < 0.1 | at most 300 (pu_pdf_ready) |
+| OE = A = 1: highest pad voltage before the ready time (mV) | 123.3 | 111.8 | 123.0 | 125.7 | 150.6 | at most 180 (pu_pad_early) |
+| OE = A = 1: pad over VDD 200 ns after the ready time | >= 0.9999 | >= 0.9999 | >= 0.9999 | >= 0.9999 | >= 0.9999 | at least 0.9 (pu_drive) |
+| OE = A = 1: supply peak before the ready time (mA) | 0.076 | 0.036 | 0.043 | 0.133 | 0.036 | |
+| OE = A = 1: supply peak over the run, the code 24 mA drive onset into 10 pF (mA) | 24.1 | 45.1 | 44.0 | 90.1 | 35.2 | |
+| tristate, external edges: largest mean pad current 20-200 ns after an edge after the ready time (uA) | 0.0044 | 0.0084 | 0.0108 | 0.0020 | 0.056 | at most 1 (pu_edge) |
+| tristate, external edges: largest charge per edge before the ready time (pC) | 46.1 | 28.5 | 40.3 | 49.4 | 61.4 | |
+
+With OE = A = 1 the pad stays within 151 mV of VSS (ff_hot) until RDY rises, and drives to its
+supply within 200 ns after it. The supply draws at most 0.133 mA before the ready time; its peak
+over the run is the code 24 mA cell charging its 10 pF once enabled. The cell before the repair
+enabled its PMOS side at PDF-ready (kp = OE & PDF-ready). In the same bench it drove the pad to 1.62
+V at ss_hot and 1.98 V at ff_cold, drawing 41.9 mA and 86.6 mA from the supply, before even its
+NDF-ready inverter fired (2.51 us at ss_hot, 1.62 us at ff_cold). That inverter in turn fired long
+before the ready time the cell printed (NDF within 0.2 V of VDD: 4.83 us at ss_hot). See the review
+of the built cell, R3-1, the review of the plan's new parts, P4-2, and the design notes, "Power-up".
+
+Tristate pad driven from outside: before Mdn1 is on, a pad edge is a small stress as far as the cell
+can tell. The NG nets have only their bleeders, so each edge before the ready time couples the NG
+nets over threshold and passes a short pulse through the NMOS fingers, up to the charge per edge in
+the table (at most 61.4 pC, ff_hot). That charge is the integral of the pad current's magnitude from
+20 ns after the edge to the next edge, 250 ns later. No bleeder value cures it. To keep the pulse
+under 1 uA, the gates would have to fall under about 0.44 V within 20 ns, a bleeder time constant of
+at most 20 ns, while the PS on-time needs at least about 29 ns (the review of the plan's new parts,
+P4-1). The bleeders bound each pulse to about one time constant. The NMOS keeper turns on at 1.26 to
+2.15 us (table). From the ready time on, the mean current 20-200 ns after an edge is at most 0.056
+uA (ff_hot), against the 1 uA row. A chip that drives this pad from elsewhere during power-up sees
+these pulses until the ready time; it can hold its driver still until then.
+
+The drive bench still prints `ready_n_s` and `ready_p_s` (NDF within 0.2 V of VDD, PDF within
+0.2 V of VSS). These are the levels of the two nodes and come before RDY; they are not the ready
+time.
 
 Supply ramp from 0 to 1.98 V in 1 us at every corner, OE = 0, pad loaded by 10 pF and 1 MOhm to VSS,
 codes 2 and 24 mA, the worse (run: CI, ramp bench; view: extracted):
@@ -243,7 +306,8 @@ The shortest ND on-time (38.3 ns at ff_cold) ends as the rail falls: when the po
 times out the clamp conducts harder, the rail falls (at ff_cold from 1.78 V at 30 ns to 1.63 V at 40
 ns), and the PMOS fingers' source-gate voltage, which follows the rail less 0.8 to 1 V, falls under
 the threshold (the design notes, note 22). Outside CI, at ss, 0 C with low poly resistance and
-capacitance, the same mechanism gives 32.1 ns (the design notes, "Crossings").
+capacitance, the same mechanism gives 32.1 ns (the design notes, "Crossings"). The ND margin
+therefore follows the clamp; see item 5 of "What changed".
 
 ### Model
 
@@ -320,25 +384,39 @@ following.
 3. **Switched bleeders.** A fixed bleeder draws VDD/R from every gate net that the pre-driver drives
    on: held pad 4.0 uA at code 2 mA and 48 uA at code 24 mA at tt, against a 150 nA static budget
    (the review of the first build, B-1). The NMOS bleeders now reach VSS through a 1/0.15 um nfet
-   switch gated by a buffered PDF, the PMOS bleeders reach VDD through a pfet switch a group that
-   conducts only while both NDF and the clamp gate are low: both kinds conduct only before the cell
-   is ready, and are off in both zaps and once ready (notes 16a to 21). Held current now 0.80 nA
-   at tt and 68 nA at ff_hot (CI).
+   switch gated by NRDY, the complement of the ready signal, through two minimum inverters. They
+   conduct until the cell is ready and in both zaps, where RDY stays low and NRDY follows the
+   floating supply; in the PS zap their time constant sets the on-time (see "Model"). The PMOS
+   bleeders reach VDD through a pfet switch a group, gated by nx = NOT((NDF & RDY) | CG) through an
+   inverter. They conduct only while the cell is not ready and the clamp gate is low, as through the
+   supply ramp, and are off in both zaps (clamp gate high) and once ready (notes 16a to 21 and
+   "Power-up" in the design notes). Held current 0.80 nA at tt and 68 nA at ff_hot (CI, the cell
+   before the power-up repair).
 4. **Ready gating.** A MOS resistor biased by the stress rail conducts far more in a zap than in a
    supply ramp, and its capacitor is depleted in the hold but inverted in the release, so one RC
    cannot hold for 40 ns and also release within 2 us (DR-2). The keepers are sized for the hold;
-   the release becomes the cell's ready time (2.8 to 4.8 us, table above). NDF and PDF, through
-   trip-point inverters, gate the pre-driver: until NDF is high and PDF low every last stage stays
-   in its off state (NG at NFOOT, PG at PHEAD), so the fingers never conduct from half-settled
-   logic. The same off state is where the logic rests in a zap, which ties every NG net to the
-   floating NFOOT (every PG net to PHEAD) so that the groups float together.
+   the release becomes the cell's ready time (3.50 to 6.52 us, "Power-up and ready time"). One ready
+   signal, RDY, gates both sides of the pre-driver (kn = kp = OE & RDY). RDY needs NDF high, PDF low
+   and a three times slower replica of MR1 and MC1 high. Until it rises every last stage stays in
+   its off state (NG at NFOOT, PG at PHEAD), so the fingers never conduct from half-settled logic.
+   The same off state is where the logic rests in a zap (RDY stays low), which ties every NG net to
+   the floating NFOOT (every PG net to PHEAD) so that the groups float together. The cell before the
+   power-up repair enabled each side from its own node (kn = OE & NDF-ready, kp = OE & PDF-ready)
+   and switched the NMOS bleeders off when PDF fell, while Mdn1 was still off. With OE = A = 1 its
+   PMOS side then drove the pad while the NG nets floated, and the two sides fought (the review of
+   the built cell, R3-1, R3-2). Its NDF-ready inverter also fired near VDD - |Vtp|, before Mdn1
+   could carry a 24 mA edge (the review of the plan's new parts, P4-2).
 5. **A clamp that holds over the whole discharge.** The hold shortens as the stress rail rises
    (MR1's current grows about as the square of the rail less 1 V, DR-3), so the rail is kept at most
    3 V. The RC-triggered clamp at first released after 213 ns; the remaining HBM charge then landed
    on the 200 pF rail, the keepers released and the rail climbed to 7.35 V at tt (the second review
    of the plan, R2-1; notes 8 and 9). Its last pull-down is now a switch in series with a 300 kOhm
    poly resistor, which keeps the clamp on about 1 us whatever the rail does: rail at most 2.01 V
-   (PS) and 2.23 V (ND) over the whole 1 us, and both keepers held for the whole run (CI).
+   (PS) and 2.23 V (ND) over the whole 1 us, and both keepers held for the whole run (CI). The ND
+   margin depends on that rail (the review of the built cell, R3-4). nd_ton (least 38.3 ns,
+   ff_cold) rests on the stress rail staying about 1 V above the PMOS MOS capacitor's hold (note
+   22): a finger's source-gate voltage is about the rail less 1 V. A clamp change that lowered the
+   rail by 0.2 V would cut nd_ton sharply, so any clamp change reruns zap_nd at every corner.
 6. **What is claimed.** The row asks at least 25 ns of gate on-time, above the original's 20 ns to
    snapback; since ngspice models no snapback, Laidra's figures stop at the gate timing and the
    channel current share.
@@ -349,8 +427,17 @@ following.
   current sharing under a 500 V HBM network at code 2 mA, never a kV rating or an HBM class. The
   original's 8 kV does not carry over.
 - The NMOS core is drawn and extracted for capacitance only (no wire resistance); the PMOS half,
-  the pre-driver, the decode, the keeper network of the PMOS side and the clamp are schematic with
-  estimated wire loads. The ND figures and the source current rest on the PMOS schematic.
+  the pre-driver, the ready block, the decode, the keeper network of the PMOS side and the clamp
+  are schematic with estimated wire loads. The ND figures and the source current rest on the PMOS
+  schematic.
+- Size: the drawn NMOS core alone is 94.05 x 154.91 um (14,569 um2, `python3
+  layout/laidra_ncore.py`). That is over a 70 um pad pitch either way, so the cell as drawn does
+  not fit a 70 um pitch in either orientation. The PMOS core (`laidra_pcore`): **[size to be filled
+  from its drawing script]** um. A pad ring at 70 um pitch needs a smaller core or a wider pitch.
+- Power-up: the figures come from one run of the powerup bench at each of the five corners,
+  outside CI; the crossings of "Crossings" in the design notes were not run with it. Before the
+  ready time, an edge forced onto the tristate pad passes up to 61.4 pC (ff_hot); only the window
+  after the ready time is held to the 1 uA row.
 - Not run for this datasheet: NS and PD modes (the drain diodes conduct forward there), pin-to-pin
   stress, machine and charged-device models, latch-up; the zaps at codes other than 2 mA
   (`make zap` runs them one at a time); the PMOS fingers' current share; mismatch at corners other
@@ -396,7 +483,8 @@ current: 1.046 (source, ss_cold, 24 mA).
 The twelve nfet fingers (G4 G3 G2 G4 G1 G4 | G4 G0 G4 G2 G3 G4) with their MIM coupling capacitors
 in a chevron of equal routes, the switched bleeders, and MR1, MC1, Mdn1. Generator:
 `layout/laidra_ncore.py` (`make layout`). Run: CI core: no DRC violation, LVS match (56 devices and
-11 ports), 379 fF of extracted wiring.
+11 ports), 379 fF of extracted wiring. Size 94.05 x 154.91 um, over a 70 um pad pitch either way
+("Limits of the claim").
 
 ### On-time against MR1 length and MC1 area
 

@@ -227,11 +227,17 @@ crossings); sweep points come from scratch copies of laidra_pout that are not ke
     nd_ton at 49.2 ns (tt): Mdp1's own 200 um gate holds PDF at VDD in the ND zap. The planted
     circuit fault is therefore G1's coupling capacitor returned to VDD (nd_ton 1.2 ns at tt).
 
-33. **`make sizes` still prints the first build's PMOS bleeder** (a 100 ns time constant, about
-    450 kOhm, and a 10 x 10 um MIM), not the switched 110 kOhm bleeder and the MOS capacitor now
-    drawn; its test reads that line. Not mended yet; the block file and its runs are what stands.
-    The sweep history that laidra_dfgn and laidra_dfgp carried in their headers is now in note 34,
-    and the headers give the short reasons only.
+33. **`make sizes` printed the first build's PMOS bleeder** (a 100 ns time constant, about
+    450 kOhm, and a 10 x 10 um MIM), not the switched 110 kOhm bleeder and the MOS capacitor
+    drawn since; its test read that line. Cause: the bleeders were typed into `laidra.sizing` as
+    time constants, a second copy of the block files. Fix: `laidra.sizing` reads each side's
+    fingers, bleeders, bleeder switches and coupling capacitors from ip/laidra_nout.spice and
+    ip/laidra_pout.spice and prints them (NG: 1000 um, 1.112 MOhm, behind a 1/0.15 um nfet switch,
+    a 6 x 6 um MIM of about 77 fF to PAD; PG: 100 um, 0.111 MOhm, behind 5 um a finger of pfet
+    switch at L 0.18 um, a 6 x 5 um nfet MOS capacitor of about 252 fF to VSS); its test checks
+    known answers on small block files and refuses a block without bleeders, switches, coupling
+    capacitors or fingers. The sweep history that laidra_dfgn and laidra_dfgp carried in their
+    headers is now in note 34, and the headers give the short reasons only.
 34. **Keeper holds of the first cut, as block runs** (moved here from the block files). MR1 (two
     pfet 0.5/20 segments) against MC1 (8 x 8 um): a 3 V rail stepped from rest in 5 ns held NDF
     under the corner's finger threshold for 164 ns (tt), 169 ns (ss, 0 C), 166 ns (ff, 70 C) and
@@ -323,15 +329,82 @@ tt-only row; at ss it is printed, not judged. The share row was rerun after the 
 the project corner ff_hot_rc_high with the row ramp_glitch_rc_high in `signoff/laidra.toml`.
 Lowest margins: nd_ton 32.1 ns at ss, 0 C, low RC (note 22); glitch 152 mV at ff_hot.
 
+## Power-up (review of the built cell, R3-1, R3-2; P4-1, P4-2)
+
+Figures in notes 47-53 are from the schematic cell with the extracted NMOS core (`signoff sim
+signoff/laidra.toml powerup --corner C`, and the idle bench for note 52), unless a note says
+otherwise.
+
+47. **One ready per side let the cell drive before Mdn1 was on** (R3-1, R3-2). The built cell
+    enabled its NMOS side at NDF-ready and its PMOS side at PDF-ready (kn = OE & NDF-ready, kp = OE
+    & PDF-ready), and switched the NMOS bleeders off when PDF fell. PDF settles one to three
+    microseconds before NDF. In that window every NG net and NFOOT floated with 77 fF of MIM to the
+    pad. In the review's runs of the built cell (code 2 mA, 1 us ramp to the corner's supply), with
+    OE = A = 1 the pad's edge coupled NG to 0.82 V (threshold 0.634 V), and the two sides fought for
+    about 250 ns at tt (10.5 mA from the supply, 15.6 mA at ff_cold). A tristate pad's external edge
+    was sunk at up to 1.18 mA for about 300 ns (ss_hot). The NDF-ready inverter was early too (P4-2,
+    a hand estimate from the kit's model cards): it trips near VDD - |Vtp| (about 0.72 V at ss_cold,
+    0.85 V at tt), where Mdn1 sinks about 70 uA against the 1.8 mA that twelve MIMs push through
+    NFOOT on a 24 mA edge. In the powerup bench, the cell before the repair drove the pad to 1.62 V
+    at ss_hot and 1.98 V at ff_cold before its NDF-ready inverter fired (2.51 us and 1.62 us),
+    drawing 41.9 mA and 86.6 mA from the supply. The ready time it printed (NDF >= VDD - 0.2 V) was
+    4.83 us at ss_hot. Fix: one ready signal for both sides, which fires only once Mdn1 can carry a
+    24 mA edge (notes 48-50).
+48. **A level detector on NDF alone cannot reach VDD - 0.3 V at every corner** (first attempt).
+    A CMOS inverter that trips at VDD - 0.3 V leaves its pfet in subthreshold, so its trip follows
+    |Vtp| (about 0.9 V at ss_cold) exponentially. A resistor-loaded replica of Mdn1 would need a
+    reference current far over the 150 nA static budget. Neither was kept.
+49. **A replica of MR1 and MC1 with eight segments was slower than needed** (second attempt).
+    Eight 0.5/20 um pfet segments into a twin of MC1 lag NDF about four times: ready 6.34 us at
+    tt, with VDD - NDF only 6 mV at the ready event, far inside the 300 mV that the keeper needs:
+    the cell waited longer than it had to.
+50. **Six segments, kept** (third attempt). The ready block `laidra_ready` ANDs three inverters:
+    NDF's trip-high inverter, PDF's trip-low inverter, and the same trip-high inverter on a replica
+    of six 0.5/20 um segments into a twin of MC1, which lags NDF about three times. The result is
+    RDY, and its complement is NRDY. The pre-driver takes kn = kp = OE & RDY. The NMOS bleeder
+    switches are gated by NRDY, and the PMOS ones by NOT((NDF & RDY) | CG) through an inverter. So
+    every bleeder stays on until both keepers are ready, and the PMOS bleeders are still off in
+    both zaps (clamp gate high). Codes 2 and 24 mA, the worst cell of each figure:
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| ready time, RDY (us) | 4.57 | 5.79 | 6.52 | 3.50 | 4.05 |
+| NMOS keeper on, NDF past the finger threshold (us) | 1.54 | 2.15 | 2.06 | 1.27 | 1.26 |
+| VDD - NDF at the ready event (mV; row 300) | 59.8 | 79.9 | 48.2 | 63.0 | 44.0 |
+| PDF at the ready event (mV; row 300) | < 0.1 | < 0.1 | < 0.1 | < 0.1 | < 0.1 |
+| driven pad before ready, OE = A = 1 (mV; row 180) | 123.3 | 111.8 | 123.0 | 125.7 | 150.6 |
+| pad over VDD 200 ns after ready (row 0.9) | >= 0.9999 | >= 0.9999 | >= 0.9999 | >= 0.9999 | >= 0.9999 |
+| supply peak before ready (mA) | 0.076 | 0.036 | 0.043 | 0.133 | 0.036 |
+| supply peak over the run, code 24 mA drive onset into 10 pF (mA) | 24.1 | 45.1 | 44.0 | 90.1 | 35.2 |
+| tristate, mean current 20-200 ns after an edge after ready (uA; row 1) | 0.0044 | 0.0084 | 0.0108 | 0.0020 | 0.056 |
+| tristate, charge per edge before ready (pC) | 46.1 | 28.5 | 40.3 | 49.4 | 61.4 |
+
+51. **Edges before the ready time still pass a pulse** (P4-1; hand estimate of the review, then the
+    table of note 50). With every bleeder on, a 0-to-VDD edge couples about 0.73 VDD onto the NG
+    nets (1.18-1.44 V against thresholds of 0.58-0.68 V). They stay over threshold for about one
+    bleeder time constant (about 75 ns at ss_hot) and sink about 1 mA. To stay under 1 uA the gates
+    would need a time constant of at most 20 ns, while ps_ton needs at least about 29 ns. So no
+    bleeder value cures it. Not mended: the row pu_edge holds from the ready time on. The charge per
+    edge before it (q_edge_pc, table of note 50) and the NMOS keeper's turn-on time (keeper_on_us)
+    are printed and stated in the datasheet. A shorter ready time is the lever on the window itself.
+52. **The idle and held means fell in the ready replica's tail.** The replica charges its twin of
+    MC1 slowly long after RDY has risen. Over 14-15 us its charging tail read 10.2 nA at tt, and
+    over 29-30 us it read 0.715 nA. Fix: both benches average over 29-30 us.
+53. **The DC sweep for the threshold replica took minutes in the powerup deck.** With four powered
+    cells in the deck, every sweep point re-solved the cells' operating point with gmin stepping.
+    Fix: the powerup deck ramps the replica's gate slowly in the transient (0.1 V/us); at that
+    rate its capacitances carry about 1 nA against the 13.3 uA criterion.
+
 ## Departures from the plan
 
 - **PMOS coupling capacitor**: an nfet MOS capacitor from PG to VSS (6 x 5 um a finger), not a
   MIM from the pad (notes 14, 20); `laidra_pout` has a VSS port for it.
 - **PMOS bleeders switched, not time constants**: 100 um of res_high_po a finger behind a group
   switch, off once ready and in both zaps; the on-time no longer depends on them (note 17).
-- **laidra_pout takes NDF and the clamp gate CG**; laidra_clamp exposes its gate as port CG.
+- **laidra_pout takes NDF, RDY and the clamp gate CG**; laidra_clamp exposes its gate as port CG.
 - **NMOS bleeder time constant** about 130 ns (note 7), not 200-300 ns; the on-time keeps a margin
-  over the 25 ns row. Its switch is gated by a buffered PDF inside laidra_nout (note 16a).
+  over the 25 ns row. Its switch was gated by a buffered PDF inside laidra_nout (note 16a), and
+  is now gated by a buffered NRDY (note 50).
 - **Per-finger bleeders and coupling capacitors** instead of per-group ones scaled with finger
   count (note 4): every gate net is then the same, which equalises the groups without relying on
   the forced-off pull-downs.
@@ -342,3 +415,10 @@ Lowest margins: nd_ton 32.1 ns at ss, 0 C, low RC (note 22); glitch 152 mV at ff
   simulations keep the hand-written transistor decode, which the codes bench proves.
 - **The model's on-time is set by the bleeder**, not by MR1 and MC1 as the plan's sweep assumed:
   the keepers hold for over the whole discharge (note 39).
+- **laidra_ready is its own block** (notes 47-50). It makes one ready signal RDY and its complement
+  NRDY for both sides from NDF, PDF and a replica of MR1 and MC1. The plan put the ready logic
+  (kn = kp = OE & NDF-ready & PDF-ready) in the pre-driver.
+- **RDY in place of NDF and PDF in the pre-driver**: laidra_predrv takes one port RDY, and
+  kn = kp = OE & RDY.
+- **NRDY in place of PDF in the NMOS core**: the port PDF of laidra_nout and laidra_ncore became
+  NRDY, and the drawn core's label was renamed with it.
