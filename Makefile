@@ -4,27 +4,30 @@
 #   make zap MODE=PS|ND CODE=2|4|8|12|24 CORNER=tt|ss|ff TEMP=0|27|70
 #                   one stress case at one of the five locked corners
 #   make drive CODE=2|4|8|12|24   sink and source current for one setting (tt)
-#   make layout     the drawn NMOS core (build/gds) and its PNG; make extract: DRC, LVS, extraction
+#   make layout     the drawn NMOS and PMOS cores (build/gds) and their PNGs; make extract: DRC,
+#                   LVS and extraction of both
 #   make mc         the fixed-seed mismatch run: 30 samples of zap_ps and zap_nd at tt
 #   make tables     device tables at every corner (build/tables)
 #   make sizes      first-cut sizes from the tables, and the model-bin check of every transistor
 #   make cases      both zaps with A = OE = 1 and with A = 0, OE = 1 (DR-5)
-#   make model CORNER=ff TEMP=70 CODE=2   the model's on-time and share at one lock corner
-#   make sweep-mr1, make sweep-mc1        the model's on-time against MR1 length and MC1 area
+#   make model CORNER=ff TEMP=70 CODE=2   the model's PS and ND on-times at one lock corner
+#   make sweep-mr1, make sweep-mc1        the model's PS on-time against MR1 length and MC1 area
 #   make logic      the decode's SystemVerilog in its Icarus bench and reset test
 #   make flow       the decode through the kit's stock OpenROAD flow, slack at slow and fast
 #   make datasheet-plots, make padcap     the datasheet's curves and pad capacitance
 #   make test       pytest, then `signoff run` on every configuration in signoff/, then the
 #                   pending list
 # Every simulation goes through `signoff sim`, one thread an ngspice run, results under build/;
-# the drawn core's GDS is made first wherever a run uses it.
+# both drawn cores' GDS are made first wherever a run uses them.
 
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/laidra.toml
 J ?= 8
 OUT := build
-GDS := $(OUT)/gds/laidra_ncore.gds
+NGDS := $(OUT)/gds/laidra_ncore.gds
+PGDS := $(OUT)/gds/laidra_pcore.gds
+GDS := $(NGDS) $(PGDS)
 
 MODE ?= PS
 CODE ?= 2
@@ -112,19 +115,26 @@ mc: $(GDS)
 	  > $(OUT)/mc/summary.txt
 	@cat $(OUT)/mc/summary.txt
 
-# make layout: the NMOS core drawn by layout/laidra_ncore.py (build/gds, never committed) and its PNG
-# make extract: DRC (KLayout deck and Magic), LVS and C-only extraction of it through signoff;
-#               `signoff run signoff/laidra_ncore.toml` adds core_ton on the extracted core
+# make layout: the NMOS and PMOS cores drawn by layout/laidra_ncore.py and layout/laidra_pcore.py
+#              (build/gds, never committed) and their PNGs
+# make extract: DRC (KLayout deck and Magic), LVS and C-only extraction of both through signoff;
+#               `signoff run signoff/laidra_ncore.toml` adds core_ton on the extracted NMOS core,
+#               `signoff run signoff/laidra_pcore.toml` pcore_ton on the extracted PMOS core
 .PHONY: layout extract
 layout:
-	$(PYTHON) layout/laidra_ncore.py $(GDS) doc/laidra_ncore.png
+	$(PYTHON) layout/laidra_ncore.py $(NGDS) doc/laidra_ncore.png
+	$(PYTHON) layout/laidra_pcore.py $(PGDS) doc/laidra_pcore.png
 
-# the GDS alone, for every run that simulates the extracted core
-$(GDS): layout/laidra_ncore.py
+# the GDS alone, for every run that simulates the extracted cores
+$(NGDS): layout/laidra_ncore.py
 	$(PYTHON) layout/laidra_ncore.py $@ -
 
-extract:
+$(PGDS): layout/laidra_pcore.py
+	$(PYTHON) layout/laidra_pcore.py $@ -
+
+extract: $(GDS)
 	signoff run signoff/laidra_ncore.toml --only drc,lvs,pex -j 1
+	signoff run signoff/laidra_pcore.toml --only drc,lvs,pex -j 1
 
 # make logic: the decode's SystemVerilog in its self-checking bench and reset test (Icarus),
 #             build/logic; prints failures and unknown
@@ -158,12 +168,15 @@ datasheet-plots: $(GDS)
 padcap: $(GDS)
 	signoff sim $(CONFIG) padcap --corner $(DS_CORNERS) --samples 0 -j $(J) --out $(DS_PLOTS)/padcap
 
-# make sweep-mr1, make sweep-mc1: the model's NMOS on-time against MR1's length (whole 20 um
-# segments, 1 to 6) and MC1's area (0.25x to 4x of 8 x 8 um) over every code and lock corner, its
-# block runs made at each corner through signoff (LAIDRA_MODEL_CONFIG names another configuration
-# holding the model bench), with transistor spot checks at tt (schematic zap_ps, MR1 and MC1
-# changed in a copy of ip/ under build/); results, failures too, in doc/ as CSV and PNG
-# make model CORNER=ff TEMP=70 CODE=2: the model's on-time and share at one lock corner
+# make sweep-mr1, make sweep-mc1 (laidra/model_sweep.py): the model's NMOS on-time against MR1's
+# length (whole 20 um segments, 1 to 6) and MC1's area (0.25x to 4x of 8 x 8 um) over every code and
+# lock corner, its block runs (laidra/model_runs.py) made at each corner through signoff
+# (LAIDRA_MODEL_CONFIG names another configuration holding the model bench), with transistor spot
+# checks at tt (schematic zap_ps, MR1 and MC1 changed in a copy of ip/ under build/); results,
+# failures too, in doc/ as CSV and PNG
+# make model CORNER=ff TEMP=70 CODE=2 (laidra/model.py, its block runs through signoff): the model's
+# PS on-time, share and keeper hold, and its ND on-time, PMOS keeper hold and clamp time-out, at
+# one lock corner
 .PHONY: sweep-mr1 sweep-mc1 model
 sweep-mr1: $(GDS)
 	$(PYTHON) -m laidra.model sweep mr1 doc/sweep_mr1.csv doc/sweep_mr1.png -j 3

@@ -3,8 +3,7 @@
 .include laidra_decode.spice
 .include laidra_predrv.spice
 .include laidra_ncore.spice
-.include laidra_pout.spice
-.include laidra_dfgp.spice
+.include laidra_pcore.spice
 .include laidra_clamp.spice
 .include laidra_ready.spice
 
@@ -14,8 +13,7 @@ xrdy  VDD VSS NDF PDF RDY NRDY laidra_ready
 xpre  A OE EN1 EN2 EN3 EN4 RDY NFOOT PHEAD NG0 NG1 NG2 NG3 NG4 PG0 PG1 PG2 PG3 PG4 VDD VSS
 +     laidra_predrv
 xncore PAD VSS VDD NDF NRDY NFOOT NG0 NG1 NG2 NG3 NG4 laidra_ncore
-xpout PAD VDD PG0 PG1 PG2 PG3 PG4 VSS NDF RDY CG laidra_pout
-xdfgp VDD VSS PDF PHEAD laidra_dfgp
+xpcore PAD VDD VSS PDF PHEAD NDF RDY CG PG0 PG1 PG2 PG3 PG4 laidra_pcore
 xclamp VDD VSS CG laidra_clamp
 * Estimated wire loads between blocks (estimates, plain capacitors; a drawn block loses them).
 * Gate buses from the pre-driver to the finger rows: about 60 um of metal 2 each at 0.04 fF/um.

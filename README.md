@@ -15,15 +15,15 @@ snapback, so the cell claims gate timing and channel current sharing, never a kV
    DS0..2 --[laidra_decode]-- EN1..4
                                  |
    A, OE --[laidra_predrv: per group, break-before-make, tapered]--+-- NG0..4 --[laidra_nout]--+
-             |          |          |          |                    |   12 nfet fingers, each    |
-            NDF        PDF       NFOOT      PHEAD                  |   with a coupling cap to   |
-             |          |          |          |                    |   the pad and a bleeder    +-- PAD
-                                                                   |   switched off by PDF      |
-    [laidra_dfgn: MR1, MC1, Mdn1]  [laidra_dfgp: MR2, MC2, Mdp1]   +-- PG0..4 --[laidra_pout]--+
-                                                                       12 pfet fingers, each
-                                                                       with a MOS cap to VSS and
+             |          |          |                               |   12 nfet fingers, each    |
+            RDY       NFOOT      PHEAD                             |   with a coupling cap to   |
+             |          |          |                               |   the pad and a bleeder    +-- PAD
+   [laidra_ready: NDF, PDF and a   |                               |   switched off by NRDY     |
+    slower keeper replica -> RDY]  |                               +-- PG0..4 --[laidra_pout]--+
+                                   |                                   12 pfet fingers, each
+    [laidra_dfgn: MR1, MC1, Mdn1]  [laidra_dfgp: MR2, MC2, Mdp1]       with a MOS cap to VSS and
                                                                        a bleeder switched off by
-                                                                       NOR(NDF, clamp gate CG)
+                                                                       (NDF & RDY) | clamp gate CG
    VDD ======================[laidra_clamp: poly R, MOS C, 3 inverters, big nfet]============= VSS
 ```
 
