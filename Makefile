@@ -108,7 +108,8 @@ clean:
 # laidra.mc summarises spec/values.csv into summary.txt
 .PHONY: mc
 mc: $(GDS)
-	mkdir -p $(OUT); set -o pipefail; signoff sim $(CONFIG) zap_ps zap_nd --corner tt --samples 30 -j $(J) --out $(OUT)/mc \
+	mkdir -p $(OUT); { echo 'include = "$(CONFIG)"'; echo; cat benches/mc_rows.toml; } > $(OUT)/mc.toml
+	set -o pipefail; signoff sim $(OUT)/mc.toml zap_ps zap_nd --corner tt --samples 30 -j $(J) --out $(OUT)/mc \
 	  | tee $(OUT)/mc.sim.txt
 	mv $(OUT)/mc.sim.txt $(OUT)/mc/sim.txt
 	$(PYTHON) -m laidra.mc $(OUT)/mc/spec/values.csv --samples 30 ps_ton_mc ps_share_mc nd_ton_mc \

@@ -5,7 +5,11 @@
 *    NRDY is in a zap), keeper off, PAD stepped through 1 Ohm in 2 ns at 20 ns to vs and to 3 V and
 *    held: the gates' coupled level and their decay through the bleeders;
 *  - P: the stress path, the row with the PMOS fingers' drain diodes, the clamp and the rest of the
-*    chip (cchip) under the HBM source, keeper off: the pad and rail against the HBM current.
+*    chip (cchip) under the HBM source, keeper off, the pre-driver on the gate nets: the pad and
+*    rail against the HBM current, and the gate at the current's peak, which sets how far the
+*    gates may run over the lagging rail while the pre-driver is not yet powered.
+* Keeper off: NDF tied to VSS through 1 kOhm, which holds it within millivolts of VSS against MR1
+* at any length it is swept to (through 1 MOhm a 2 um MR1 lifted NDF past Mdn1's threshold).
 .include ../ip/laidra_ncore.spice
 .include ../ip/laidra_predrv.spice
 .include ../ip/laidra_pout.spice
@@ -18,7 +22,7 @@ Rr rr vddr 10
 Vps ps 0 pwl(0 0 20n 0 22n {vs})
 Rps ps pads 1
 XS pads 0 vddr ndfs vddr nfs ngs0 ngs1 ngs2 ngs3 ngs4 laidra_ncore
-Rns ndfs 0 1meg
+Rns ndfs 0 1k
 Rfs nfs 0 1g
 XPRs ain oin es es es es 0 nfs phs
 + ngs0 ngs1 ngs2 ngs3 ngs4 pgs0 pgs1 pgs2 pgs3 pgs4 vddr 0 laidra_predrv
@@ -30,7 +34,7 @@ Rhs phs vddr 1g
 Vp3 p3 0 pwl(0 0 20n 0 22n 3)
 Rp3 p3 pad3 1
 XL3 pad3 0 vddr ndf3 vddr nf3 ng30 ng31 ng32 ng33 ng34 laidra_ncore
-Rn3 ndf3 0 1meg
+Rn3 ndf3 0 1k
 Rf3 nf3 0 1g
 XPR3 a3 o3 e3 e3 e3 e3 0 nf3 ph3
 + ng30 ng31 ng32 ng33 ng34 pg30 pg31 pg32 pg33 pg34 vddr 0 laidra_predrv
@@ -45,8 +49,14 @@ XP padp 0 vddp ndfp vddp nfp ngp0 ngp1 ngp2 ngp3 ngp4 laidra_ncore
 XPO padp vddp pgp0 pgp1 pgp2 pgp3 pgp4 0 ndfp 0 cgp laidra_pout
 XCL vddp 0 cgp laidra_clamp
 Cchip vddp 0 {cchip}
-Rnp ndfp 0 1meg
+Rnp ndfp 0 1k
 Rfp nfp 0 1g
+* the pre-driver on both rows' gate nets, powered by the rail as it charges (A, OE, the enables
+* and RDY at VSS): while it is unpowered its last stages carry the gates' excess over the rail
+XPRp ap ap ap ap ap ap 0 nfp php
++ ngp0 ngp1 ngp2 ngp3 ngp4 pgp0 pgp1 pgp2 pgp3 pgp4 vddp 0 laidra_predrv
+Rap ap 0 1k
+Rhp php vddp 1g
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,5 +1,5 @@
-"""The on-time model's equations on known answers, its block-run readers on missing and garbled
-data, and its command line's bad arguments. No ngspice runs here."""
+"""The on-time model's equations on known answers (both modes), and its command line's bad
+arguments. No ngspice runs here; the block runs' readers are in test_model_runs.py."""
 import math
 
 import numpy as np
@@ -32,6 +32,37 @@ def test_hold_never_reached_is_whole_record():
         pytest.approx(1e-6)
     with pytest.raises(model.ModelError):
         model.keeper_hold(t, t, [0, 1], [0, 1], 0.0)
+
+
+def test_hold_less_the_channels_charge():
+    t = np.linspace(0, 1e-6, 10001)
+    table = ([0, 1, 2, 3], [0, 0, 1e-6, 2e-6])
+    # 2 V: 1 uA; the channel holds 60 fC at 3 V, half of it at 2 V (threshold 1 V): 130 fC
+    # must pass for 100 fC to reach the node, 130 ns
+    assert model.keeper_hold(t, np.full_like(t, 2.0), *table, 100e-15, (60e-15, 1.0)) == \
+        pytest.approx(130e-9, rel=1e-3)
+    # 3 V: 2 uA and the whole 60 fC: 80 ns
+    assert model.keeper_hold(t, np.full_like(t, 3.0), *table, 100e-15, (60e-15, 1.0)) == \
+        pytest.approx(80e-9, rel=1e-3)
+    # no channel charge: the plain hold
+    assert model.keeper_hold(t, np.full_like(t, 2.0), *table, 100e-15, (0.0, 1.0)) == \
+        pytest.approx(100e-9, rel=1e-3)
+    with pytest.raises(model.ModelError):
+        model.keeper_hold(t, np.full_like(t, 2.0), *table, 100e-15, (-1e-15, 1.0))
+    with pytest.raises(model.ModelError):
+        model.keeper_hold(t, np.full_like(t, 2.0), *table, 100e-15, (60e-15, 3.5))
+
+
+def test_overdrive_threshold_known_and_garbled():
+    v = np.linspace(0, 4, 201)
+    i = 2e-6 * np.clip(v - 1.1, 0, None) ** 2
+    assert model.overdrive_threshold(v, i) == pytest.approx(1.1, abs=0.01)
+    with pytest.raises(model.ModelError):
+        model.overdrive_threshold(v, np.zeros_like(v))            # never conducts
+    with pytest.raises(model.ModelError):
+        model.overdrive_threshold(v, i[::-1])                     # falls with the rail
+    with pytest.raises(model.ModelError):
+        model.overdrive_threshold(v[:60], i[:60])                 # the sweep stops at 1.2 V
 
 
 def test_longer_mr1_conducts_less():
@@ -122,140 +153,106 @@ def test_hbm_load_lowers_current():
     assert vpad.max() == pytest.approx(100)
 
 
-# ---------------------------------------------------------------- block-run readers
-
-def test_threshold_known_crossing():
-    vgs = np.linspace(0, 1.2, 601)
-    id_ = 1e-4 * vgs                                          # 13.3 uA at 0.1333 V
-    assert model.threshold(vgs, id_, 13.333e-6) == pytest.approx(0.13333, abs=1e-4)
+def test_hbm_rail_lags_while_it_charges_the_chip():
+    # a path of 10 Ohm (I = V / 10) one 1 V drop under the pad, 1 nF of chip: the rail rises as
+    # an RC of 10 ns towards the load line and never passes it
+    table = ([0, 1], [1, 11], [0, 10])                              # i, pad, rail (10 V at 1 A)
+    t, i, vpad, vrail = model.hbm_pad(100e-12, 1500.0, 5e-6, 500.0, *table, 400e-9,
+                                      dt=0.02e-9, c_chip=1e-9)
+    line = 10 * i
+    assert np.all(vrail <= line + 1e-9)
+    k = np.searchsorted(t, 3e-9)
+    assert vrail[k] < 0.5 * line[k]                                 # lags at the start
+    k = np.searchsorted(t, 200e-9)
+    assert vrail[k] == pytest.approx(line[k], rel=0.05)            # on the line once charged
+    assert vpad[k] == pytest.approx(vrail[k] + 1 + 10 * i[k] - 10 * i[k], abs=0.02)
+    # without the chip the rail is the load line itself
+    t, i, vpad, vrail = model.hbm_pad(100e-12, 1500.0, 5e-6, 500.0, *table, 400e-9, dt=0.02e-9)
+    assert np.allclose(vrail, 10 * i)
     with pytest.raises(model.ModelError):
-        model.threshold(vgs, id_, 1.0)
+        model.hbm_pad(100e-12, 1500.0, 5e-6, 500.0, *table, 400e-9, c_chip=0.0)
 
 
-def test_read_sweep_missing_and_garbled(tmp_path):
+def test_gate_held_within_its_limit_over_the_rail():
+    t = np.linspace(0, 20e-9, 2001)
+    pad = np.clip(t / 10e-9, 0, 1) * 2.0                           # 0 to 2 V in 10 ns
+    rail = np.clip((t - 5e-9) / 10e-9, 0, 1) * 1.5                 # the rail 5 ns behind
+    free = model.gate_level(t, pad, 5.0, 0.7, 0.7, 1.0)
+    held = model.gate_level(t, pad, 5.0, 0.7, 0.7, 1.0, rail, 0.5)
+    k = np.searchsorted(t, 4e-9)
+    assert free[k] == pytest.approx(0.56, abs=0.01)
+    assert held[k] == pytest.approx(0.5, abs=1e-6)                 # rail 0 + 0.5
+    # held at 0.5 V from 3.6 ns until the rail rises at 5 ns (0.15 V/ns, faster than the gate's
+    # 0.14 V/ns): the 0.2 V that the limit took (0.7 V free at 5 ns) stays lost
+    assert free[-1] - held[-1] == pytest.approx(0.2, abs=0.005)
     with pytest.raises(model.ModelError):
-        model.read_sweep(tmp_path / "none.dat")
-    p = tmp_path / "g.dat"
-    p.write_text("v-sweep imr1\n0 0\n1 abc\n")
+        model.gate_level(t, pad, 5.0, 0.7, 0.7, 1.0, None, 0.5)
+
+
+# ---------------------------------------------------------------- the PMOS gate (ND mode)
+
+def _rail_steps(t, up, down, v1, v2):
+    """The rail stepped (0.1 ns edges) to v1 at `up` and to v2 at `down`."""
+    return np.interp(t, [0, up, up + 0.1e-9, down, down + 0.1e-9, 1.0], [0, 0, v1, v1, v2, v2])
+
+
+def test_pg_level_follows_the_rail_and_decays_until_cut():
+    t = np.linspace(0, 60e-9, 60001)
+    rail = _rail_steps(t, 1e-9, 30e-9, 2.0, 1.0)
+    f = ([0, 3], [0, 1.5])                                        # F' = 0.5
+    v = model.pg_level(t, rail, *f, tau_b=1.0, t_cut=0.0)       # switches open at once
+    assert v[np.searchsorted(t, 20e-9)] == pytest.approx(1.0, abs=1e-3)
+    # a falling rail lowers the source-gate voltage: the sign of the charge balance
+    assert v[-1] == pytest.approx(0.5, abs=1e-3)
+    # bleeders on until 11 ns: 10 ns of a 10 ns decay after the step
+    v = model.pg_level(t, rail, *f, tau_b=10e-9, t_cut=11e-9)
+    assert v[np.searchsorted(t, 20e-9)] == pytest.approx(math.exp(-1), rel=0.01)
+    assert v[-1] == pytest.approx(math.exp(-1) - 0.5, abs=0.005)
+    # after the cut only the open switches' leakage: 100 ns of it over the 30 ns to the end
+    v = model.pg_level(t, rail, *f, tau_b=1.0, t_cut=0.0, tau_leak=100e-9)
+    assert v[np.searchsorted(t, 20e-9)] == pytest.approx(math.exp(-0.19), rel=0.01)
     with pytest.raises(model.ModelError):
-        model.read_sweep(p)
-    p.write_text("v-sweep imr1\n0 0\n1 1e-6 3\n")
+        model.pg_level(t, rail, *f, tau_b=0.0, t_cut=0.0)
     with pytest.raises(model.ModelError):
-        model.read_sweep(p)
-    p.write_text("v-sweep imr1\n1 0\n0 1e-6\n")
+        model.pg_level(t, rail, *f, tau_b=1.0, t_cut=0.0, tau_leak=0.0)
     with pytest.raises(model.ModelError):
-        model.read_sweep(p)
-    p.write_text("v-sweep imr1\n0 0\n1 1e-6\n2 2e-6\n")
-    assert list(model.read_sweep(p)["imr1"]) == [0, 1e-6, 2e-6]
+        model.pg_level(t, rail, [3, 0], [1.5, 0], tau_b=1.0, t_cut=0.0)
 
 
-def _dfg_case(path, t_b, t_c, t_1, t_2):
-    """A rail stepped to 3 V at t = 0 (1 uA per volt as drawn); NDF ramps to 0.5 V at t_b, with
-    MC1's twin at t_c; the replicas of one segment (2 uA per volt) at t_1, of two at t_2."""
-    path.mkdir(exist_ok=True)
-    (path / "model_mr1.dat").write_text("v-sweep imr1 irep1 irep2\n" + "".join(
-        f"{v:g} {v * 1e-6:g} {v * 2e-6:g} {v * 1e-6:g}\n" for v in np.arange(0, 4.01, 0.5)))
-    t = np.arange(0, 1001) * 1e-9
-    ramps = [np.clip(t / x * 0.5, 0, None) for x in (t_b, t_c, t_1, t_2)]
-    (path / "model_ndf.dat").write_text("time vrail vndf vndfc vrep1 vrep2\n" + "".join(
-        f"{a:g} 3 {b:g} {c:g} {d:g} {e:g}\n" for a, b, c, d, e in zip(t, *ramps)))
+def _nd_case(slopes, q_th=1.0):
+    t = np.linspace(0, 1e-6, 20001)
+    nd = {"t": t, "vrail": _rail_steps(t, 1e-9, 50e-9, 2.0, 1.0), "f_rail": np.array([0.0, 3.0]),
+          "f_vsg": {g: np.array([0.0, 3 * s]) for g, s in slopes.items()},
+          "tau_b": {g: 1.0 for g in slopes}, "t_cg": 0.0, "delay_sw": 0.0}
+    dfgp = {"rail_v": np.array([0.0, 3.0]), "imr2": np.array([0.0, 3e-6]), "q_th": q_th}
+    return dfgp, nd
 
 
-def test_dfg_params_known_charges(tmp_path):
-    # 3 uA: 300 fC in 100 ns as drawn; MC1's twin adds 150 fC (150 ns); the one-segment replica
-    # at 6 uA takes 35 ns (210 fC), the two-segment one at 3 uA 90 ns (270 fC): 60 fC a
-    # segment, and 300 - 2 * 60 - 150 = 30 fC of rest
-    _dfg_case(tmp_path, 100e-9, 150e-9, 35e-9, 90e-9)
-    d = model.dfg_params(tmp_path, 0.5, drawn=2)
-    assert d["q_th"] == pytest.approx(300e-15, rel=0.02)
-    assert d["q_mc1"] == pytest.approx(150e-15, rel=0.03)
-    assert d["q_seg"] == pytest.approx(60e-15, rel=0.05)
-    assert d["q_rest"] == pytest.approx(30e-15, abs=5e-15)
-    assert d["t_step"] == pytest.approx(100e-9, abs=1.5e-9)
-
-
-def test_dfg_params_refuses_charges_that_do_not_split(tmp_path):
-    _dfg_case(tmp_path, 100e-9, 90e-9, 35e-9, 90e-9)    # a twin of MC1 that speeds NDF up
+def test_predict_nd_least_group_both_orders():
+    # groups 1-4 at 1.0 V, one at 0.9 V; the rail falls at 50 ns to half: 0.5 and 0.45 V, under
+    # the 0.8 V threshold; the least of the unused groups is the 0.9 V one wherever it sits
+    for low in (1, 4):
+        slopes = {g: (0.45 if g == low else 0.5) for g in range(5)}
+        dfgp, nd = _nd_case(slopes)
+        m = model.predict_nd(0.8, dfgp, nd, code=2)
+        assert m["nd_ton_ns"] == pytest.approx(49.0, abs=0.1)
+        assert m["nd_vsg_peak_v"] == pytest.approx(0.9, abs=1e-3)
+        assert m["nd_hold_ns"] == pytest.approx(1000, abs=0.1)     # never reached
+    # G0 is driven at code 2: a low G0 sets nothing
+    dfgp, nd = _nd_case({0: 0.3, 1: 0.5, 2: 0.5, 3: 0.5, 4: 0.5})
+    assert model.predict_nd(0.8, dfgp, nd, code=2)["nd_vsg_peak_v"] == pytest.approx(1.0, abs=1e-3)
+    assert math.isnan(model.predict_nd(0.8, dfgp, nd, code=24)["nd_ton_ns"])
     with pytest.raises(model.ModelError):
-        model.dfg_params(tmp_path, 0.5, drawn=2)
+        model.predict_nd(0.8, dfgp, nd, code=3)
 
 
-def test_dfg_params_missing_or_never(tmp_path):
-    with pytest.raises(model.ModelError):
-        model.dfg_params(tmp_path, 0.5)
-    _dfg_case(tmp_path, 100e-9, 150e-9, 35e-9, 90e-9)
-    with pytest.raises(model.ModelError):
-        model.dfg_params(tmp_path, 100.0)               # NDF never reaches 100 V
-    (tmp_path / "model_ndf.dat").write_text("time vrail vndf\n0 3 0\n1e-9 3 0.1\n2e-9 3 0.6\n")
-    with pytest.raises(model.ModelError):
-        model.dfg_params(tmp_path, 0.5)                 # columns missing
-    (tmp_path / "model_mr1.dat").write_text("v-sweep imr1\n0 0\n3 1e-6\n")
-    with pytest.raises(model.ModelError):
-        model.dfg_params(tmp_path, 0.5)
-
-
-def test_keeper_sizes_from_netlist():
-    net = (".subckt laidra_ncore PAD VSS VDD NDF PDF NFOOT NG0 NG1 NG2 NG3 NG4\n"
-           "X1 VSS NDF VSS VSS sky130_fd_pr__nfet_01v8 ad=4 pd=17 as=0 ps=0 w=8 l=8\n"
-           "X2 NDF VSS m VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20\n"
-           "X3 m VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20\n"
-           "X4 NFOOT NDF VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15\n.ends\n")
-    z = model.keeper_sizes(net)
-    assert z == {"segments": 2, "mr1w": 0.5, "mr1l": 20, "mc1w": 8, "mc1l": 8}
-    with pytest.raises(model.ModelError):
-        model.keeper_sizes(net.replace("X1 VSS NDF VSS", "X1 VSS NDX VSS"))
-
-
-def test_row_params_missing_or_garbled(tmp_path):
-    with pytest.raises(Exception):
-        model.row_params(tmp_path, 0.6)
-    (tmp_path / "model_row.dat").write_text("time vps\n0 0\n1e-9 x\n")
-    with pytest.raises(Exception):
-        model.row_params(tmp_path, 0.6)
-
-
-def test_hbm_network_reads_bench_files(tmp_path):
-    (tmp_path / "benches").mkdir()
-    (tmp_path / "benches/hbm.inc").write_text(
-        "Chbm chg RET 150p ic={vhbm}\nRhbm chg mid 2k\nLhbm mid OUT 7.5u ic=0\n")
-    (tmp_path / "benches/zap_ps.sp").write_text("* zap\n.param vhbm=1000 code=2\nCchip VDD 0 100p\n")
-    n = model.hbm_network(tmp_path)
-    assert n == pytest.approx({"c_hbm": 150e-12, "r_hbm": 2000, "l_hbm": 7.5e-6,
-                               "c_chip": 100e-12, "v_hbm": 1000})
-    (tmp_path / "benches/hbm.inc").write_text("Rhbm chg mid 2k\nLhbm mid OUT 7.5u ic=0\n")
-    with pytest.raises(model.ModelError):
-        model.hbm_network(tmp_path)
-
-
-# ---------------------------------------------------------------- decks
-
-def test_dfgn_variant_segments_and_area():
-    text = (".subckt laidra_dfgn VDD VSS NDF NFOOT\n"
-            "XMR1a mr1_m VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20\n"
-            "XMR1b NDF VSS mr1_m VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20\n"
-            "XMC1 VSS NDF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8\n.ends laidra_dfgn\n")
-    v = model.dfgn_variant(text, 3, 0.25)
-    mr = [ln.split() for ln in v.splitlines() if ln.startswith("XMR1")]
-    assert len(mr) == 3
-    assert mr[0][3] == "VDD" and mr[-1][1] == "NDF" and mr[0][1] == mr[1][3]
-    assert all(m[2] == "VSS" for m in mr)
-    assert "w=4 l=4" in v
-    assert model.dfgn_variant(text, None, 4).count("l=20") == 2
-    with pytest.raises(model.ModelError):
-        model.dfgn_variant(text.replace("XMC1", "XMCX"), 2, 1)
-
-
-def test_assemble_replaces_includes_and_params(tmp_path):
-    (tmp_path / "part.inc").write_text(".subckt part A B\nR1 A B 1k\n.ends part\n")
-    deck = tmp_path / "d.sp"
-    deck.write_text("* title\n.include ../ip/laidra_ncore.spice\n.include part.inc\n"
-                    ".param vs=0.4 code=2\n.control\nshell $ROOT/x\n.endc\n.end\n")
-    a = model.assemble(deck, {"code": "8"})
-    lines = a.splitlines()
-    assert lines[:3] == ["* title", ".include header.spice", ".include cells.spice"]
-    assert "../ip/" not in a and "R1 A B 1k" in a
-    assert ".param vs=0.4 code=8" in lines
-    assert f"shell {model.ROOT}/x" in lines
+def test_predict_nd_cut_short_by_the_keeper():
+    # 2 uA at the 2 V rail: 60 fC in 30 ns, so Mdp1 ties the gates 29 ns after they rose
+    dfgp, nd = _nd_case({g: 0.5 for g in range(5)}, q_th=60e-15)
+    m = model.predict_nd(0.8, dfgp, nd)
+    assert m["nd_hold_ns"] == pytest.approx(31.0, abs=0.2)
+    assert m["nd_ton_ns"] == pytest.approx(30.0, abs=0.2)
+    assert m["nd_ton_gate_ns"] == pytest.approx(49.0, abs=0.1)
 
 
 # ---------------------------------------------------------------- the command line
@@ -296,3 +293,4 @@ def test_corner_map():
     assert model.CORNERS[("ss", 0)] == "ss_cold"
     assert set(model.CORNERS.values()) == set(model.LOCK_CORNERS)
     assert model.UNUSED[24] == () and model.UNUSED[2] == (1, 2, 3, 4)
+    assert model.UNUSED[12] == (4,)
