@@ -127,10 +127,10 @@ layout:
 	$(PYTHON) layout/laidra_pcore.py $(PGDS) doc/laidra_pcore.png
 
 # the GDS alone, for every run that simulates the extracted cores
-$(NGDS): layout/laidra_ncore.py
+$(NGDS): layout/laidra_ncore.py layout/sky130_draw.py
 	$(PYTHON) layout/laidra_ncore.py $@ -
 
-$(PGDS): layout/laidra_pcore.py
+$(PGDS): layout/laidra_pcore.py layout/sky130_draw.py
 	$(PYTHON) layout/laidra_pcore.py $@ -
 
 extract: $(GDS)

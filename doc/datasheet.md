@@ -311,34 +311,46 @@ therefore follows the clamp; see item 5 of "What changed".
 
 ### Model
 
-`laidra/model.py` gives the NMOS on-time from equations whose parameters come from block runs on the
-same netlist at the same corner (the extracted core with the rest schematic): the replica threshold;
-MR1's current against the rail and the charge that lifts NDF to Mdn1's threshold, split into MC1's
-share, each MR1 segment's share and the rest (`benches/model_dfg.sp`, a 3 V rail step); the finger
-row, loaded by the pre-driver, under a pad step (coupling ratio under and over threshold, bleeder
-time constant) and the stress path's pad and rail against current (`benches/model_row.sp`). The HBM
-network and the rest of the chip are read from the zap bench. The gate follows dVg = k dVpad -
-Vg dt / tau; the on-time is its first interval above threshold, cut short where the keeper's hold
-ends. The PMOS side is not modelled.
+`laidra/model.py` gives both on-times from equations; their parameters come from block runs on the
+same netlist at the same corner (both cores extracted, the rest schematic), made by
+`laidra/model_runs.py`.
 
-Run: CI (command bench `model`, tt; the model against the transistors' zap_ps on the same netlist,
-extracted core).
+PS side: the NMOS gate follows dVg = k dVpad - Vg dt / tau, the coupling ratios and the bleeder
+time constant from the finger row loaded by the pre-driver under a pad step (`benches/model_row.sp`).
+While the rail, which charges the rest of the chip through the drain diodes, lags the pad, the gate
+stays within v_lim of it (0.60 V at tt, from the stress path's block run). The keeper's hold comes
+from MR1's current against the rail and the charge that lifts NDF to Mdn1's threshold, split into
+MC1's share, each MR1 segment's share and the rest (`benches/model_dfg.sp`), less the charge the
+segments' own channels hold at the present rail.
 
-| figure | model | transistors (extracted) |
-|---|---|---|
-| PS on-time, code 2 mA (ns) | 117.4 | 112.1 |
-| agreement, ton_error_pct (at most 15 %) | 4.7 % | |
-| share | 0.996 | 0.936 |
-| coupling ratio under / over threshold | 0.726 / 0.684 | |
-| bleeder time constant (ns) | 119.8 | |
-| keeper hold in the zap | over the 1 us run | over the 1 us run |
+ND side: MR2's current against the rail and the charge that takes PDF to Mdp1's threshold come from
+`benches/model_dfgp.sp`; `benches/model_nd.sp` gives the PG nets' charge balance F against the rail,
+the bleeders' time constant and the switches' delay after the clamp gate, the open switches'
+leakage, and the ND stress path from rest (both rows, the pre-driver, the clamp, the rest of the
+chip), whose rail carries the clamp's time-out. The PG net follows dVsg = F'(Vrail) dVrail - Vsg
+dt / tau, with tau the bleeders' time constant until the clamp gate opens their switches and their
+leakage after it. Each on-time is the first interval above threshold, cut short where the keeper's
+hold ends. At this cell's sizes the rail's fall after the clamp's trigger times out ends the ND
+on-time, not MR2 and MC2, whose hold runs past the 1 us discharge.
 
-Over the corners (run: `make sweep-mc1`, model, extracted core; drawn MR1 and MC1, code 2 mA):
-on-time 117.4 ns (tt), 126.3 ns (ss_cold), 125.2 ns (ss_hot), 113.4 ns (ff_cold), 109.5 ns
-(ff_hot); the transistors give 112.1, 115.3, 116.1, 112.6 and 106.3 ns (CI). The model reads
-8-10 ns long at the slow corners. Its share ignores the layout's parasitics and reads near 1.
-`python3 -m laidra.model ontime --corner ff --temp 70` prints the same for one corner (it maps the
-process and temperature to the lock's corner and makes the block runs through `signoff sim`).
+Run: `signoff sim signoff/laidra.toml model --corner C --samples 0 -j 1` at each lock corner (a run
+outside CI, both cores extracted; CI runs the same bench at tt, whose figures are in the README):
+
+| corner | PS model / transistors (ns) | PS error | ND model / transistors (ns) | ND error | clamp time-out (ns) |
+|---|---|---|---|---|---|
+| tt | 111.3 / 113.4 | 1.85 % | 49.4 / 48.3 | 2.18 % | 37.3 |
+| ss_cold | 118.5 / 116.8 | 1.43 % | 40.4 / 40.3 | 0.40 % | 41.2 |
+| ss_hot | 115.7 / 116.6 | 0.72 % | 64.7 / 64.0 | 1.05 % | 43.2 |
+| ff_cold | 108.3 / 112.6 | 3.87 % | 38.3 / 37.4 | 2.56 % | 31.8 |
+| ff_hot | 104.8 / 107.4 | 2.35 % | 69.7 / 70.5 | 1.18 % | 33.9 |
+
+The rows at tt: model_ton (PS error, at most 15 %, locked), model_nd_ton (ND error, at most 15 %),
+model_ton_own and model_nd_ton_own (the model's own on-times, at least 25 ns). At tt the model's
+share reads 0.997 against the transistors' 0.940: it assumes equal fingers and ignores the layout's
+parasitics. Both keepers hold over the 1 us run in model and transistors. `python3 -m laidra.model
+ontime --corner ff --temp 70` prints one corner (both on-times, the PMOS keeper's hold and the
+clamp's time-out; it maps the process and temperature to the lock's corner and makes the block
+runs through `signoff sim`).
 
 ## What changed from the 0.35 um dynamic-floating-gate library, and why
 
@@ -432,8 +444,10 @@ following.
   schematic.
 - Size: the drawn NMOS core alone is 94.05 x 154.91 um (14,569 um2, `python3
   layout/laidra_ncore.py`). That is over a 70 um pad pitch either way, so the cell as drawn does
-  not fit a 70 um pitch in either orientation. The PMOS core (`laidra_pcore`): **[size to be filled
-  from its drawing script]** um. A pad ring at 70 um pitch needs a smaller core or a wider pitch.
+  not fit a 70 um pitch in either orientation. The PMOS core (`laidra_pcore`) is 49.45 x 120.12 um
+  (5,940 um2, `python3 layout/laidra_pcore.py`): it fits a 70 um pitch in width with 20.5 um to
+  spare. A pad ring at 70 um pitch needs a narrower NMOS core (its twelve 1000 um poly bleeders
+  take most of its area) or a wider pitch.
 - Power-up: the figures come from one run of the powerup bench at each of the five corners,
   outside CI; the crossings of "Crossings" in the design notes were not run with it. Before the
   ready time, an edge forced onto the tristate pad passes up to 61.4 pC (ff_hot); only the window
@@ -445,11 +459,12 @@ following.
   once outside CI (the design notes, "Crossings").
 - The zaps start from rest (every node at 0 V) and last 1 us; a discharge onto a powered cell is
   not simulated.
-- The model covers the NMOS side only; it assumes equal fingers (its share reads 0.996 against
-  the transistors' 0.936), and its keeper hold in the zap is coarse: with MR1 drawn 2 um long (a
-  slip tried as a fault, schematic at tt) the transistors' keeper released at 85 ns (on-time
-  86.4 ns) while the model kept 117.4 ns. Within the drawn sizes and the sweeps' range the hold
-  stays over the 1 us run and the model agrees within 4.7 % at tt.
+- The model assumes equal fingers (its share reads 0.997 against the transistors' 0.940 at tt),
+  and its NMOS keeper hold is coarse where the hold ends inside the discharge: with MR1 drawn at
+  L = 2 um (schematic, tt) the transistors hold 86.4 ns (on-time 87.7 ns) and the model 113.6 ns
+  (on-time 110.9 ns, 26.5 % long), because the model's rail does not rise as Mdn1 starts to
+  conduct (the design notes, note 67). At the drawn sizes the hold runs past the 1 us discharge
+  and the model agrees within 3.9 % (PS) and 2.6 % (ND) at every lock corner.
 
 ## Plots
 
@@ -457,13 +472,13 @@ following.
 
 ![unused gates in the PS and ND zaps](ps_gates.png)
 
-PS zap at code 2 mA, tt: V(NG1..NG4) - V(VSS) against vth_n, with the pad (extracted core, rest
-schematic); below, the ND zap: V(VDD) - V(PG1..PG4) against vth_p, with V(VDD) - V(PAD)
-(schematic PMOS half). Generator: `python3 -m laidra.plots gates --ps build/plots/zap_ps_tt --nd
+PS zap at code 2 mA, tt: V(NG1..NG4) - V(VSS) against vth_n, with the pad; below, the ND zap:
+V(VDD) - V(PG1..PG4) against vth_p, with V(VDD) - V(PAD) (both cores extracted, the rest
+schematic; rerun 2026-12-23 on the cell with `laidra_ready`). Generator: `python3 -m laidra.plots gates --ps build/plots/zap_ps_tt --nd
 build/plots/zap_nd_tt --out doc/ps_gates.png`, run by `make datasheet-plots` after `signoff sim
 signoff/laidra.toml zap_ps --corner tt --samples 0 -j 1 --out build/plots/zap_ps_tt` and the same
-for zap_nd (`--out build/plots/zap_nd_tt`). It prints the least on-time of each: 112.12 ns and
-49.16 ns, as the benches print them.
+for zap_nd (`--out build/plots/zap_nd_tt`). It prints the least on-time of each: 113.43 ns and
+48.35 ns, as the benches print them.
 
 ### Drive against code
 
@@ -497,8 +512,9 @@ Model (extracted core, block runs at each lock corner) with transistor spot chec
 the command in `doc/sweep_mr1.csv` and `doc/sweep_mc1.csv`. Generators: `make sweep-mr1` (MR1 in 1
 to 6 whole 20 um segments) and `make sweep-mc1` (MC1 at 0.25 to 4 times 8 x 8 um). In this cell
 neither sets the on-time: in the zap the rail stays at 1.6-2.0 V, so the keeper holds for over the
-1 us discharge at every point and corner, and the on-time (109-127 ns, model; 108.3 ns at every
-schematic spot point) is set by the bleeder, where Ker's section 8.2 gives the on-time against
+1 us discharge at every point and corner, and the on-time (104.8-118.5 ns, model; 110.4 ns at
+every schematic spot point; sweeps rerun 2026-12-23 on the cell with `laidra_ready` and both cores
+extracted) is set by the bleeder, where Ker's section 8.2 gives the on-time against
 MR1's length and MC1's area. The right-hand panels
 give the keeper's hold under a 3 V rail, the plan's stress-rail budget (40 ns needed): at tt the
 model gives 72, 163 and 711 ns for 1, 2 and 6 segments (schematic 69.0, 157.6 and 781.2 ns), and

@@ -395,12 +395,144 @@ otherwise.
     Fix: the powerup deck ramps the replica's gate slowly in the transient (0.1 V/us); at that
     rate its capacitances carry about 1 nA against the 13.3 uA criterion.
 
+54. **The crossings of the power-up** (run outside CI, `signoff sim build/crossings.toml powerup
+    --corner X` with the crossings of "Crossings" as scratch corners, schematic PMOS half with the
+    extracted NMOS core): ready 3.49-6.52 us, VDD - NDF at the ready event 38-80 mV, driven pad
+    before ready 132-175 mV (175.0 mV at ff, 70 C, high R and C, against 180 mV), pad current after
+    ready 0.006-0.061 uA, charge per edge before ready 11.6-101.9 pC. Every row held. The 175 mV
+    point was read on the schematic PMOS half with its estimated wire loads (cw_pad, 30 fF from PAD
+    to VDD); with those loads removed for the drawing (laidra_pcore as schematic) the same case
+    read 140.0 mV, and with OE = 0 or A = 0 139.8 mV. The cause was not isolated further; CI runs
+    the case on the extracted core (row pu_pad_early at ff_hot_rc_high).
+55. **The mismatch samples' rows pushed CI past its 30 minutes.** With both cores extracted,
+    zap_nd's 30 samples (nd_ton_mc) alone add about 30 runs of 100-120 s, on top of the new
+    corner, the power-up bench and its fault. Fix: the per-sample stretch rows that `make mc`
+    summarises (ps_ton_mc, ps_share_mc, nd_ton_mc) moved to `benches/mc_rows.toml`, which `make mc`
+    adds to signoff/laidra.toml in build/mc.toml; the locked ps_ton_mismatch (30 samples of zap_ps)
+    stays in CI. `make mc` on the cell with both cores extracted (2026-12-23, 26 minutes at -j 4):
+    PS on-time mean 113.19 ns, sigma 1.049 ns, least 110.7 ns, mean - 3 sigma 110.04 ns; share
+    mean 0.918, sigma 0.027, least 0.851, mean - 3 sigma 0.836; ND on-time mean 48.34 ns, sigma
+    0.563 ns, least 47.27 ns, mean - 3 sigma 46.65 ns.
+
+## Drawn PMOS core
+
+Figures from `signoff run signoff/laidra_pcore.toml` and `signoff sim signoff/laidra.toml BENCH
+--corner C` with both cores extracted, unless a note says otherwise.
+
+56. **Crossing tap bars.** The ring's side bars overlapped its horizontal bars, so the cuts of two
+    bars overlapped: 312 licon and 152 mcon spacing errors in KLayout's deck, 314 in Magic. Fix:
+    the bars abut, the side bars drawn between the horizontal ones.
+57. **Cuts off the 5 nm grid.** With a 0.36 um cut pitch the centres fell between grid points and
+    each edge was rounded on its own: 268 mcons 0.175 um long and 0.185 um spacings. Fix: cut and
+    box centres are snapped to the grid before the half-size is added.
+58. **Logic spacings.** nsdm and psdm sat 0.30 and 0.375 um apart between the NOR and the inverter
+    (rule 0.38 um): the inverter moved 0.15 um. Magic's poly.4: the inverter pfet's 0.2 um gate poly
+    reached the 0.15 um nfet's diffusion: it now ends at the bar joining the two nfet gates. A via1
+    under a 0.3 um met2 wire (m2.5): a 0.4 um landing pad.
+59. **The pad wiring added 29 mV of ramp glitch.** The first drawing used the NMOS core's drain
+    stack (1.2 um met1-met3 strips) and 0.7 um met1 and met2 sources: 206 fF from PAD to VDD and
+    18 fF from PAD to the PG nets extracted, against the 30 fF estimate, and 157.2 mV at tt against
+    128.5 mV on the schematic (the drawn junction areas alone give 123.7 mV). Cause: in the ramp,
+    pad capacitance to VDD (and to the PG nets, which follow VDD) divides onto the 10 pF load, about
+    0.15 mV per fF, and the 86 um row has about 2000 um of facing drain and source edges (Magic:
+    li 38 fF, met1 50 fF, met2 and met3 strips and plate 42 fF, source met2 beside drain met2
+    54 fF). Fix: sources on met1 only (the ND-zap peak is 5.2 mA a finger, about 15 mA/um there),
+    drains a 0.5 um met1 strip with via pillars every 1.2 um up to the met4 plate: 115 fF PAD to
+    VDD and 12.7 fF to PG; glitch 143.4 mV at tt and 163.0 mV at ff_hot.
+60. **An empty n-well and long dynamic-node routes.** The first floorplan left 16 x 30 um of n-well
+    empty and needed 60-100 um routes for PDF, swg and VDD. Fix: a p-substrate hole there holds
+    MR2 (in its own VSS ring) and the logic's nfets; the MOS capacitors go in two rows of six. The
+    core shrank from 126.5 to 120.1 um tall: 49.45 x 120.12 um (5,940 um2), 812 fF of extracted
+    wiring (PAD 128 fF, 115 fF of it to VDD; PG0-PG4 10.7, 11.6, 22.1, 23.0, 49.8 fF; PDF 12.7 fF;
+    PHEAD 29.5 fF).
+61. **The schematic circuit fault no longer reached the simulation.** `tests/faults/
+    coupling_cap_to_vdd.patch` changed laidra_pout's schematic, which the extracted core replaces.
+    Fix: the same slip in the core's script (G1's capacitor plates strapped on met2 to the row's
+    VDD n-tap bar), rebuilt by the fault's build line: nd_ton 1.25 ns at tt (a patched copy). The
+    core's LVS fails under it, but the cell's configuration extracts and simulates the layout all
+    the same.
+
+Drawn PMOS core against the schematic PMOS half (`signoff sim signoff/laidra.toml BENCH --corner
+C`; the schematic figures from a copy with laidra_pout and laidra_dfgp as before the drawing):
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff_hot_rc_high | ss_cold_rc_low |
+|---|---|---|---|---|---|---|---|
+| nd_ton, extracted (ns) | 48.35 | 40.28 | 63.99 | 37.38 | 70.48 | 75.44 | 31.61 |
+| nd_rail, extracted (V) | 2.139 | 2.222 | 2.199 | 2.061 | 2.029 | 2.026 | 2.227 |
+| ramp glitch, extracted (mV) | 143.4 | 141.7 | 154.3 | 136.4 | 163.0 | 161.1 | 143.6 |
+| ramp glitch, schematic (mV) | 128.5 | 128.0 | 139.4 | 121.0 | 145.8 | 144.2 | - |
+
+The extracted core costs 14-17 mV of ramp glitch; the least margin is 17 mV at ff_hot.
+
+## The on-time model, its PMOS side (P4-5)
+
+Figures from `signoff sim signoff/laidra.toml model --corner C --samples 0 -j 1`, both cores
+extracted, the rest schematic, unless a note says otherwise.
+
+62. **The ready block's keeper replica read as MR1.** The model bench stopped at tt with "charges do
+    not split (MC1 162.5 fC, segment 29.7 fC, rest -137.8 fC)": the keeper's sizes counted every
+    long pfet with its gate at VSS, the replica's six segments too. Fix: MR1 and MC1 are read inside
+    laidra_dfgn or laidra_ncore only.
+63. **The ND stress path without the PMOS gates.** The clamp alone under the HBM source left the
+    rail 0.1 V high before the time-out (2.03 against 1.94 V at 10 ns) and 0.25 V low after it
+    (1.36 against 1.61 V at 50 ns), since the PMOS fingers carry part of the current; with the
+    fingers but without the pre-driver on the PG nets the on-time read 54.8 against 49.3 ns. Fix:
+    the path run holds both rows, the pre-driver, the clamp and the rest of the chip, the keeper
+    held off: 49.30 against zap_nd's 49.08 ns (schematic, tt).
+64. **The PG charge balance read 0.11 V high** (1.186 against 1.078 V at 10 ns, tt). In the zap the
+    bleeder switch gate stays low from about 2.5 to 6 ns, until the clamp gate has gone through the
+    switch-gate logic, and meanwhile the bleeders (tau 37 ns) take about 0.1 V off the PG nets. Fix:
+    the PG equation decays with the bleeders' time constant until the clamp gate's rise plus the
+    switches' delay, from a block run that steps CG at a held rail: 48.4 against 49.1 ns.
+65. **The threshold sweep in the stress-path deck took 244 s**: ngspice stepped gmin at each of 601
+    points (floating VSS and PG nets). Fix: the DC sweeps have their own deck, benches/model_dfgp.sp
+    (1 s); the transients are in benches/model_nd.sp (51 s).
+66. **A 1 MOhm keeper-off tie let a strong MR1 lift NDF.** With MR1 at L = 2 um the row run's
+    bleeder time constant read 43.6 ns and the model 45.6 against 87.7 ns. Fix: 1 kOhm (time
+    constant 118.0 ns).
+67. **The keeper's hold inside the discharge is still coarse** (not mended). With MR1 at L = 2 um
+    (schematic, tt) the transistors hold 86.4 ns (on-time 87.7 ns) and the model 113.6 ns (on-time
+    110.9 ns, 26.5 % long). Cause: from about 60 ns (NDF 0.5 V) Mdn1 starts to draw the gates
+    down, the NMOS fingers hand the current back to the clamp, and the rail rises from 1.58 to
+    1.88 V by 90 ns, while the model's rail stays on the fingers-on load line at 1.59 V; the model's
+    charge split is right (integrated along the transistors' own rail it reaches the hold at
+    93.3 ns). Tried: each MR1 segment's channel charge scaled with the rail's overdrive over MR1's
+    threshold (no effect here, kept as physical: the 3 V holds are unchanged); the 1 kOhm tie of
+    note 66 (mends the row run, not the hold). A fix needs Mdn1's own conduction in the model and a
+    second load line with the gates held low. At the drawn sizes the hold runs past the 1 us
+    discharge in model and transistors alike.
+68. **The PS model read long at the slow corners** (mended). Cause: in the zap the rail charges the
+    rest of the chip through the drain diodes and lags the pad (0.62 against 1.74 V at 2 ns), and
+    the unpowered pre-driver's last stages (pull-up channel and drain junction, 2-3 uA each) and
+    NFOOT's late tie take charge off the gates; the row run's step powered the pre-driver first.
+    Tried first: k_on taken 10 ns after the step (0.636): the on-time rose to 119.5 ns, since the
+    time constant over threshold grows as k_on falls; rejected. Fix: C_chip dVrail/dt = i -
+    I(Vrail), capped at the load line, with the gate held within v_lim of the rail, v_lim fitted so
+    that the chain gives the stress-path run's gate at the current's peak (0.60 V at tt, 0.65 V at
+    ss_cold). Without the cap the rail overshot by 0.13 V at 20 ns and the model read 108.9 ns.
+    The PS error fell from 6.8 % (tt) and 11.6 % (ss_cold) to 1.85 % and 1.43 %.
+69. **The charge balance read after a hold made ff_hot short**: 47.3 against 70.5 ns (32.9 %). The
+    open bleeder switches leak (-446 mV over the hold at ff_hot). Fix: it is read on a 20 ns ramp,
+    and the leak is a decay after the switch cut-off (3.5 us at ff_hot): 69.7 against 70.5 ns.
+
+| corner | PS model / transistors (ns) | PS error | ND model / transistors (ns) | ND error | clamp time-out (ns) |
+|---|---|---|---|---|---|
+| tt | 111.3 / 113.4 | 1.85 % | 49.4 / 48.3 | 2.18 % | 37.3 |
+| ss_cold | 118.5 / 116.8 | 1.43 % | 40.4 / 40.3 | 0.40 % | 41.2 |
+| ss_hot | 115.7 / 116.6 | 0.72 % | 64.7 / 64.0 | 1.05 % | 43.2 |
+| ff_cold | 108.3 / 112.6 | 3.87 % | 38.3 / 37.4 | 2.56 % | 31.8 |
+| ff_hot | 104.8 / 107.4 | 2.35 % | 69.7 / 70.5 | 1.18 % | 33.9 |
+
 ## Departures from the plan
 
 - **PMOS coupling capacitor**: an nfet MOS capacitor from PG to VSS (6 x 5 um a finger), not a
   MIM from the pad (notes 14, 20); `laidra_pout` has a VSS port for it.
 - **PMOS bleeders switched, not time constants**: 100 um of res_high_po a finger behind a group
   switch, off once ready and in both zaps; the on-time no longer depends on them (note 17).
+- **laidra_pcore** holds laidra_pout and laidra_dfgp in one drawn block, as laidra_ncore holds the
+  NMOS side; the pad instantiates it in their place.
+- **The mismatch run's per-sample rows** are not in CI's configuration (note 55); the locked
+  ps_ton_mismatch is.
 - **laidra_pout takes NDF, RDY and the clamp gate CG**; laidra_clamp exposes its gate as port CG.
 - **NMOS bleeder time constant** about 130 ns (note 7), not 200-300 ns; the on-time keeps a margin
   over the 25 ns row. Its switch was gated by a buffered PDF inside laidra_nout (note 16a), and
