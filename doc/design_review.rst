@@ -7,13 +7,14 @@ review of the plan's new parts (P4-1, P4-2, P4-5 to P4-7), with the test or run 
 its status. P4-3 and P4-4 concern the input mode, which is not built; they have no row yet.
 "Run" names a bench of ``signoff/laidra.toml`` (``signoff sim signoff/laidra.toml BENCH --corner
 CORNER``) or a make target. "Schematic" means every block as kit transistors; "extracted" means
-the NMOS core (``laidra_ncore``) as its C-only extraction with the rest schematic. Status words:
+both drawn cores (``laidra_ncore``, ``laidra_pcore``) as their C-only extractions with the rest
+schematic. Status words:
 **met** (shown by the named run at the corners named), **fixed** (a case found and mended, kept as
 a row), **open** (run, not met everywhere; in ``signoff/pending``), **not built**. "CI" without a
-date is the run of 2026-12-23, on the cell before the power-up repair (R3-1, R3-2); the power-up
-figures come from ``signoff sim signoff/laidra.toml powerup --corner C`` at each corner on the
-repaired cell (schematic with the extracted core), outside CI. A figure marked *to be filled*
-comes from a run not made yet.
+date is ``.ci/run`` on a clean clone of 9672463 (2026-12-24, 27.1 minutes, every configuration
+SIGNOFF PASS), on the repaired cell with both cores extracted, at the five lock corners and the
+project corners ff_hot_rc_high and ss_cold_rc_low. Rows above R3-1 quote the earlier CI runs where
+they say so.
 
 .. list-table::
    :header-rows: 1
@@ -27,13 +28,13 @@ comes from a run not made yet.
      - Power-up ramp: keepers off, gates float, the pfet fingers leak into the pad
      - ``ramp`` at all five corners and at ff_hot_rc_high, run until both keepers are on; rows
        ramp_clamp, ramp_glitch, ramp_glitch_rc_high
-     - met (schematic, extracted core): glitch 133.6 mV at tt, at most 152.1 mV (ff_hot);
-       clamp peak at most 7.4e-5 mA
+     - met (extracted, CI): glitch 143.4 mV at tt, at most 163.0 mV (ff_hot); clamp peak at most
+       1.6e-4 mA (ff_hot_rc_high)
    * - DR-2
      - A MOS resistor's hold and release differ by 60-250 times
      - ``ramp`` prints ready_n_us and ready_p_us; ``drive`` prints ready_n_s and ready_p_s at the
        corner's own supply; drive, codes, idle, held and func measure after the ready time
-     - met: ready 3.11 / 1.53 us at tt, at most 3.49 / 1.76 us (ss_hot) in the ramp bench; the
+     - met (CI): ready 3.11 / 1.54 us at tt, at most 3.49 / 1.77 us (ss_hot) in the ramp bench; the
        printed ready time is now the ready signal RDY's, from ``powerup`` (R3-1, P4-2): 4.57 us at
        tt, at most 6.52 us (ss_hot)
    * - DR-3
@@ -41,7 +42,7 @@ comes from a run not made yet.
      - ``zap_ps`` and ``zap_nd`` print rail_peak_v, pad_peak_v, ipk_a, hold_n_ns, hold_p_ns;
        rows ps_ton, nd_ton, ps_rail, nd_rail; ``make sweep-mr1`` and ``make sweep-mc1`` give
        the NMOS keeper's hold under the 3 V budget rail (model, block runs on the extracted core)
-     - met at every corner: rail at most 2.04 V (PS) and 2.23 V (ND); both keepers held for the
+     - met at every corner (CI): rail at most 2.04 V (PS) and 2.23 V (ND); both keepers held for the
        whole 1 us run (hold 1000 ns); NMOS hold under a 3 V rail 139.7 ns (ff_cold) to 198.1 ns
        (ss_hot), model, against the 40 ns budget
    * - DR-4
@@ -49,13 +50,13 @@ comes from a run not made yet.
        the ramp
      - ``zap_nd`` and ``ramp`` at every corner; the capacitor sweep in the design notes (notes 14,
        20)
-     - met: nd_ton 49.2 ns at tt, least 38.3 ns (ff_cold) and 32.1 ns at the slowest crossing;
-       coupling now an nfet MOS capacitor from PG to VSS
+     - met (CI, extracted PMOS core): nd_ton 48.3 ns at tt, least 37.4 ns (ff_cold) and 31.6 ns at
+       ss_cold_rc_low; coupling an nfet MOS capacitor from PG to VSS
    * - DR-5
      - Share needs the groups' coupling matched
      - ``zap_ps`` share at every corner on the extracted core; ``make mc``; ``make cases``
-     - met (extracted): share 0.936 at tt, at least 0.927 (ff_cold) over the five corners; least 0.882 over 30
-       mismatch samples
+     - met (extracted, CI): share 0.940 at tt, at least 0.906 (ss_cold_rc_low) over the seven
+       corners; least 0.851 over 30 mismatch samples (``make mc``)
    * - DR-6
      - Finger widths for 2.2 mA at ss_hot
      - ``drive`` at every corner, ``codes`` at tt, ``make sizes``
@@ -86,10 +87,10 @@ comes from a run not made yet.
      - Held pad: fixed bleeders draw 1.8-48 uA while a finger is on
      - ``held`` bench (codes 2 and 24, A at both levels, OE = 1, unloaded pad, settled transient);
        rows held_idd (tt) and held_idd_ff_hot (stretch)
-     - fixed: 0.80 nA at tt, 68 nA at ff_hot (first build 48 uA at tt); NMOS bleeders switched
-       from a buffered PDF, PMOS bleeders from a NOR of NDF and the clamp gate (notes 17-21); since
-       the power-up repair from NRDY and from NOT((NDF & RDY) | CG) (R3-2), with the held bench's
-       window at 29-30 us, not yet rerun in CI
+     - fixed: 0.83 nA at tt, 68.6 nA at ff_hot in CI (first build 48 uA at tt); NMOS bleeders
+       switched from NRDY, PMOS bleeders from NOT((NDF & RDY) | CG) since the power-up repair
+       (R3-2; before it a buffered PDF and a NOR of NDF and the clamp gate, notes 17-21); the held
+       bench averages over 29-30 us
    * - B-2
      - Crossing: ramp at ff, 70 C, high res and cap: 239 mV
      - every bench at six crossings (design notes, "Crossings"); project corner ff_hot_rc_high with
@@ -127,12 +128,12 @@ comes from a run not made yet.
      - PDF (since the power-up repair NRDY) is a port of laidra_nout and laidra_ncore, NDF and
        CG (and now RDY) of laidra_pout; LVS of the drawn core (``signoff run
        signoff/laidra_ncore.toml``)
-     - met in CI with PDF labelled on metal 1; the label is renamed NRDY, and LVS of the renamed
-       core is to be filled from the next CI run
+     - met in CI: NRDY labelled on metal 1, LVS match (56 devices, 11 ports); the PMOS core's
+       NDF, RDY and CG labelled too (55 devices, 13 ports)
    * - B-10
      - Twelve MIMs do not fit over the finger row
      - the MIMs in a chevron with equal met2 routes; ``zap_ps`` share on the extracted core
-     - met: share 0.927-0.960 at the five corners and the project corner (extracted, CI)
+     - met: share 0.906-0.962 at the five corners and both project corners (extracted, CI)
    * - B-11
      - The func inverter's parameter named m
      - ``benches/func.sp``: the parameter is ``size``
@@ -143,19 +144,18 @@ comes from a run not made yet.
      - ``powerup`` rows pu_pad_early, pu_drive, pu_ndf_gap, pu_pdf_ready at every corner; the
        planted fault ``tests/faults/pmos_enable_without_ndf_ready.patch`` (kp from PDF-ready
        alone), caught by pu_pad_early
-     - fixed (powerup, five corners, outside CI): one ready signal RDY, kn = kp = OE & RDY; pad
-       before ready at most 150.6 mV (ff_hot), over VDD at least 0.9999 200 ns after it, VDD -
-       NDF at the ready event at most 79.9 mV (ss_cold), PDF under 0.1 mV; the rows and the fault
-       in CI *to be filled*
+     - fixed in CI: one ready signal RDY, kn = kp = OE & RDY; pad before ready at most 163.3 mV
+       (ff_hot), over VDD at least 0.9999 200 ns after it, VDD - NDF at the ready event at most
+       80.0 mV (ss_cold_rc_low), PDF at most 0.20 mV; the fault caught (1979.9 mV at ff_cold)
    * - R3-2
      - Tristate pad in power-up: the NMOS bleeders switched off at PDF while Mdn1 is still off;
        an external edge sunk at up to 1.18 mA for about 300 ns (ss_hot)
      - ``powerup`` row pu_edge at every corner; the printed q_edge_pc and keeper_on_us; the
        datasheet's "Power-up and ready time"
-     - fixed (powerup, five corners, outside CI): every bleeder on until RDY (NMOS switch gate
-       NRDY, PMOS NOT((NDF & RDY) | CG)); after the ready time at most 0.056 uA (ff_hot) against
-       1 uA; before it q_edge_pc at most 61.4 pC (ff_hot), keeper_on_us 1.26-2.15 us, stated in the
-       datasheet; pu_edge in CI *to be filled*
+     - fixed in CI: every bleeder on until RDY (NMOS switch gate NRDY, PMOS NOT((NDF & RDY) |
+       CG)); after the ready time at most 0.059 uA (ff_hot_rc_high) against 1 uA; before it
+       q_edge_pc at most 101.9 pC (ff_hot_rc_high), keeper_on_us 1.26-2.15 us, stated in the
+       datasheet
    * - R3-3
      - Datasheet said both kinds of bleeder are off in both zaps
      - the datasheet, "What changed", item 3
@@ -164,40 +164,43 @@ comes from a run not made yet.
      - nd_ton rests on the stress rail staying about 1 V above the MOS capacitor's hold
      - ``zap_nd`` at every corner (nd_ton, nd_rail) in CI; the datasheet states the dependence
        where the clamp is described ("What changed", item 5)
-     - met in CI: nd_ton at least 38.3 ns (ff_cold), nd_rail at most 2.23 V (ss_cold); rule: any
-       clamp change reruns zap_nd at every corner; CI on the repaired cell *to be filled*
+     - met in CI (both cores extracted): nd_ton at least 37.4 ns at the lock corners (ff_cold),
+       31.6 ns at ss_cold_rc_low, nd_rail at most 2.23 V; rule: any clamp change reruns zap_nd at
+       every corner (the clamp was not changed)
    * - P4-1
      - Before Mdn1 is on, no bleeder keeps an external edge's sink under 1 uA
      - ``powerup`` row pu_edge after the ready time at every corner; q_edge_pc and keeper_on_us
        printed; the datasheet's "Power-up and ready time"
-     - fixed (powerup, five corners, outside CI): the row holds after the ready time; charge per
-       edge before it 28.5-61.4 pC and keeper on at 1.26-2.15 us, stated in the datasheet with the
-       reason no bleeder cures it
+     - met in CI from the ready time on (pu_edge at most 0.059 uA); before it the pulse stays, not
+       mended: charge per edge 11.6-101.9 pC and keeper on at 1.26-2.15 us, stated in the datasheet
+       with the reason no bleeder cures it
    * - P4-2
      - An NDF-ready inverter near VDD - abs(Vtp) readies the cell before Mdn1 can carry a 24 mA
        edge
      - ``powerup`` at codes 2 and 24 mA, every corner: rows pu_pad_early, pu_drive, pu_ndf_gap,
        pu_pdf_ready; supply peak printed (isup_early_ma, isup_peak_ma); the planted fault
        pmos_enable_without_ndf_ready
-     - fixed (powerup, five corners, outside CI): RDY waits for a replica of MR1 and MC1 three
-       times slower than NDF; ready 3.50-6.52 us, VDD - NDF at the event 44.0-79.9 mV, supply
-       peak before ready at most 0.133 mA (ff_cold); the cell before the repair drove the pad to
-       1.62 V (ss_hot) and 1.98 V (ff_cold) before its NDF-ready inverter fired; CI *to be filled*
+     - fixed in CI: RDY waits for a replica of MR1 and MC1 three times slower than NDF; ready
+       3.50-6.52 us, VDD - NDF at the event 43.9-80.0 mV, supply peak before ready at most
+       0.124 mA (ff_cold), at code 24 mA too; the cell before the repair drove the pad to 1.62 V
+       (ss_hot) and 1.98 V (ff_cold) before its NDF-ready inverter fired (powerup outside CI)
    * - P4-5
      - The PMOS model must follow the clamp's time-out, not MR2's hold
      - model bench, ND on-time against zap_nd at tt, project row
-     - not built (the model's ND rows are being built; ``signoff/pending`` row model_pmos);
-       agreement *to be filled*
+     - met in CI: model_nd_ton 2.18 % at tt (model 49.4 ns, transistors 48.3 ns; clamp time-out
+       37.3 ns), model_nd_ton_own 49.4 ns; within 2.6 % at every lock corner (model bench run at
+       each corner outside CI)
    * - P4-6
      - The least ND margin found (ss, 0 C, low res and cap: 32.1 ns) lies outside the lock's
        corners for the PMOS core
      - a project corner with an nd_ton row in ``signoff/laidra.toml``, on the extracted PMOS core
-     - not built (the PMOS core is being drawn); nd_ton there *to be filled*
+     - met in CI: ss_cold_rc_low with row nd_ton_rc_low, 31.6 ns on the extracted PMOS core
    * - P4-7
      - The drawn NMOS core (94 x 155 um) is over a 70 um pad pitch; no CI time for the new runs
      - the datasheet's size statement ("Limits of the claim"); the closing CI run's time
-     - NMOS core 94.05 x 154.91 um stated against the 70 um pitch; the PMOS core's size and the
-       closing CI run's time (estimate: a few minutes over 22.5, within 30) *to be filled*
+     - met: NMOS core 94.05 x 154.91 um and PMOS core 49.45 x 120.12 um stated against the 70 um
+       pitch; the closing ``.ci/run`` took 27.1 minutes, after the mismatch run's per-sample rows
+       moved to ``make mc`` (design note 55)
 
 Run cases (not rows)
 --------------------

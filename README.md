@@ -40,65 +40,90 @@ laidra_dfgp: the pfet fingers, their switch-gate logic and the PMOS keeper) by
 
 ## Results
 
-"CI" is `signoff run signoff/laidra.toml` in `.ci/run` on a clean clone with an empty HOME
-(2026-12-23, 25.2 minutes in all; kind models; SIGNOFF PASS; it labels every row "on the
-schematic" because blocks other than the core stay schematic, while its netlist of the core is
-Magic's extraction) and "core" is `signoff run signoff/laidra_ncore.toml` in the same run (kind
-analog: DRC, LVS, extraction, core_ton; SIGNOFF PASS). `signoff/pending` holds one project row:
-the model's PMOS side is not built. View: "extracted" is the NMOS core (`laidra_ncore`: fingers, coupling
-capacitors, switched bleeders, MR1, MC1, Mdn1) as its C-only extraction with the rest of the cell as
-schematic transistors; "schematic" is every block as kit transistors, kit resistors and capacitors
-and estimated wire loads. Corners: tt 1.8 V 27 C; ss_cold 1.62 V 0 C; ss_hot 1.62 V 70 C; ff_cold
-1.98 V 0 C; ff_hot 1.98 V 70 C; and the project corner ff_hot_rc_high (ff, 1.98 V, 70 C, high res
-and cap). Worst corner in brackets.
+"CI" is `signoff run signoff/laidra.toml` in `.ci/run` on a clean clone of 9672463 with an empty
+HOME and ../shared beside it (2026-12-24, 27.1 minutes for the whole of `.ci/run`, 152 tests; kind
+models; SIGNOFF PASS; it labels every row "on the schematic" because the decode, the ready block,
+the pre-driver and the clamp stay schematic, while its netlists of both cores are Magic's
+extractions). "ncore" and "pcore" are `signoff run signoff/laidra_ncore.toml` and
+`signoff/laidra_pcore.toml` in the same run (kind analog: DRC, LVS, extraction and the core's
+on-time row; both SIGNOFF PASS). `signoff/pending` holds two project rows, for parts of the
+specification's later work not built: the input stage and the technique on the power clamp. View:
+"extracted" is both drawn cores (`laidra_ncore`: NMOS fingers, coupling capacitors, switched
+bleeders, MR1, MC1, Mdn1; `laidra_pcore`: PMOS fingers, MOS coupling capacitors, switched bleeders
+and their switch-gate logic, MR2, MC2, Mdp1) as their C-only extractions with the rest of the cell
+as schematic kit transistors, resistors and capacitors with estimated wire loads. Corners: tt 1.8 V
+27 C; ss_cold 1.62 V 0 C; ss_hot 1.62 V 70 C; ff_cold 1.98 V 0 C; ff_hot 1.98 V 70 C; and the
+project corners ff_hot_rc_high (ff, 1.98 V, 70 C, high res and cap) and ss_cold_rc_low (ss, 1.62 V,
+0 C, low res and cap), where every row without its own corners runs too. Worst corner in brackets.
 
 | row | limit | tt | worst over the corners | run | view |
 |---|---|---|---|---|---|
-| ps_ton (PS zap, code 2 mA, least unused NMOS gate on-time) | >= 25 ns | 112.1 ns | 106.3 ns (ff_hot) | CI | extracted |
-| ps_share (least/most NMOS finger current per um at the peak) | >= 0.6 | 0.936 | 0.927 (ff_cold) | CI | extracted |
-| core_ton (the same on-time, core configuration: tt, ss_cold, ff_hot) | >= 25 ns | 112.1 ns | 106.3 ns (ff_hot) | core | extracted |
-| nd_ton (ND zap, code 2 mA, least unused PMOS gate on-time) | >= 25 ns | 49.2 ns | 38.3 ns (ff_cold) | CI | schematic (PMOS half) |
+| ps_ton (PS zap, code 2 mA, least unused NMOS gate on-time) | >= 25 ns | 113.4 ns | 91.1 ns (ss_cold_rc_low) | CI | extracted |
+| ps_share (least/most NMOS finger current per um at the peak) | >= 0.6 | 0.940 | 0.906 (ss_cold_rc_low) | CI | extracted |
+| core_ton (the PS on-time, ncore configuration: tt, ss_cold, ff_hot) | >= 25 ns | 113.4 ns | 107.1 ns (ff_hot) | ncore | extracted |
+| nd_ton (ND zap, code 2 mA, least unused PMOS gate on-time) | >= 25 ns | 48.3 ns | 31.6 ns (ss_cold_rc_low) | CI | extracted |
+| nd_ton_rc_low (project row: nd_ton at ss_cold_rc_low, P4-6) | >= 25 ns | - | 31.6 ns | CI | extracted |
+| pcore_ton (the ND on-time, pcore configuration: tt, ss_cold, ff_cold) | >= 25 ns | 48.3 ns | 37.4 ns (ff_cold) | pcore | extracted |
 | sink (code 2 mA, pad at 10% of VDD) | >= 2.2 mA | 4.16 mA | 2.77 mA (ss_hot) | CI | extracted |
 | source (code 2 mA, pad at 90% of VDD) | >= 2.2 mA | 3.54 mA | 2.46 mA (ss_cold) | CI | extracted |
 | ramp_clamp (clamp peak in the 1 us supply ramp) | <= 1 mA | 8.6 nA | 0.16 uA (ff_hot_rc_high) | CI | extracted |
-| ramp_glitch (pad glitch in the ramp, 10 pF and 1 MOhm) | <= 180 mV | 133.6 mV | 152.1 mV (ff_hot) | CI | extracted |
-| idd (static current, tristate, pad at VSS) | <= 150 nA (tt) | 0.69 nA | - | CI | extracted |
-| held_idd (project row: pad driven and held, codes 2 and 24, A at both levels) | <= 150 nA (tt) | 0.80 nA (first build 48 uA) | - | CI | extracted |
+| ramp_glitch (pad glitch in the ramp, 10 pF and 1 MOhm) | <= 180 mV | 143.4 mV | 163.0 mV (ff_hot) | CI | extracted |
+| ramp_glitch_rc_high (project row, the mended crossing of B-2) | <= 180 mV | - | 161.1 mV (ff_hot_rc_high) | CI | extracted |
+| idd (static current, tristate, pad at VSS) | <= 150 nA (tt) | 0.73 nA | - | CI | extracted |
+| held_idd (project row: pad driven and held, codes 2 and 24, A at both levels) | <= 150 nA (tt) | 0.83 nA | - | CI | extracted |
 | codes_typ (least measured/rated current over ten cases) | >= 1.1 (tt) | 1.447 | - | CI | extracted |
-| func (bit errors, PRBS-7 at 20 Mb/s with OE low bits) | 0 | 0 | 0 (all six) | CI | extracted |
-| ps_rail, nd_rail (project rows: stress rail over the whole 1 us) | <= 3 V | 1.95 V, 2.14 V | 2.01 V, 2.23 V (ss_cold) | CI | extracted |
-| ramp_glitch_rc_high (project row, the mended crossing of B-2) | <= 180 mV | - | 150.4 mV (ff_hot_rc_high) | CI | extracted |
-| ps_ton_mismatch (stretch: mean - 3 sigma, 30 samples at tt) | >= 20 ns | 109.4 ns | - | CI | extracted |
-| idd_ff_hot, held_idd_ff_hot (stretch) | <= 1 uA | - | 66.8 nA, 68.0 nA (ff_hot) | CI | extracted |
-| model_ton (the model's NMOS on-time against the transistors', code 2 mA) | <= 15% (tt) | 4.71% (model 117.4 ns, transistors 112.1 ns) | - | CI | model against extracted |
-| model_ton_own (project row: the model's own on-time) | >= 25 ns (tt) | 117.4 ns | - | CI | model |
+| func (bit errors, PRBS-7 at 20 Mb/s with OE low bits) | 0 | 0 | 0 (all seven) | CI | extracted |
+| ps_rail, nd_rail (project rows: stress rail over the whole 1 us) | <= 3 V | 1.97 V, 2.14 V | 2.04 V, 2.23 V (ss_cold_rc_low) | CI | extracted |
+| pu_pad_early (project row: OE = A = 1 from power-up, pad before the ready time, R3-1) | <= 180 mV | 132.9 mV | 163.3 mV (ff_hot) | CI | extracted |
+| pu_drive (project row: pad over VDD 200 ns after the ready time) | >= 0.9 | 1.000 | 0.99994 (ss_cold) | CI | extracted |
+| pu_edge (project row: tristate pad edged from outside, mean current 20-200 ns after an edge after the ready time, R3-2) | <= 1 uA | 0.0056 uA | 0.059 uA (ff_hot_rc_high) | CI | extracted |
+| pu_ndf_gap (project row: VDD - NDF at the ready event, P4-2) | <= 300 mV | 59.9 mV | 80.0 mV (ss_cold_rc_low) | CI | extracted |
+| pu_pdf_ready (project row: PDF at the ready event, P4-2) | <= 300 mV | 0.08 mV | 0.20 mV (ff_hot_rc_high) | CI | extracted |
+| ps_ton_mismatch (stretch: mean - 3 sigma, 30 samples at tt) | >= 20 ns | 110.0 ns | - | CI | extracted |
+| idd_ff_hot, held_idd_ff_hot (stretch) | <= 1 uA | - | 67.4 nA, 68.6 nA (ff_hot) | CI | extracted |
+| model_ton (the model's NMOS on-time against the transistors', code 2 mA) | <= 15% (tt) | 1.85% (model 111.3 ns, transistors 113.4 ns) | - | CI | model against extracted |
+| model_ton_own (project row: the model's own PS on-time) | >= 25 ns (tt) | 111.3 ns | - | CI | model |
+| model_nd_ton (project row: the model's PMOS on-time against the transistors', P4-5) | <= 15% (tt) | 2.18% (model 49.4 ns, transistors 48.3 ns) | - | CI | model against extracted |
+| model_nd_ton_own (project row: the model's own ND on-time) | >= 25 ns (tt) | 49.4 ns | - | CI | model |
 | logic_bench, logic_reset (decode RTL against its reference model; unknown outputs after power-on) | 0 | 0, 0 | - | CI | RTL in Icarus |
 | flow_route (routing and DRC violations of the routed decode) | 0 | 0 | - | CI | OpenROAD flow |
 | flow_setup, flow_hold (worst slack, slow and fast corners, 5% derate) | >= 0 ns | 3.79 ns, 0.36 ns | - | CI | OpenROAD flow |
 | flow_netlist, flow_netlist_reset (project rows: the flow's gate netlist in the same benches) | 0 | 0, 0 | - | CI | gate netlist in Icarus |
-| cpad (stretch: tristate pad capacitance at VDD/2) | <= 3 pF | 2.14 pF | 2.39 pF (ss_hot) | CI | extracted |
+| cpad (stretch: tristate pad capacitance at VDD/2) | <= 3 pF | 2.21 pF | 2.46 pF (ss_hot) | CI | extracted |
 
-Drawn core (core run): DRC clean (KLayout deck and Magic), LVS match (56 devices, 11 ports); 94.05 x 154.91 um (14,569 um2); 379 fF of extracted wiring. The
-four planted faults are caught: the layout fault (gate contacts left off in the script) by LVS in
-the core run; in CI the circuit fault (G1's coupling capacitor returned to VDD) by nd_ton, the model
-fault (the NMOS bleeders' segment length typed a tenth as long in the core's script) by
-model_ton_own, and the logic fault (EN3 without its DS2 term) by logic_bench.
+Drawn cores (ncore and pcore runs): both DRC clean (KLayout deck and Magic) with an LVS match;
+laidra_ncore 94.05 x 154.91 um (14,569 um2, 56 devices and 11 ports, 379 fF of extracted wiring), laidra_pcore 49.45 x 120.12 um (5,940 um2, 55 devices
+and 13 ports, 812 fF of extracted wiring). Six planted faults are caught: in CI the power-up fault
+(the PMOS side enabled at PDF-ready alone) by pu_pad_early, the circuit fault (G1's MOS coupling
+capacitor strapped to VDD in the PMOS core's script) by nd_ton, the model fault (the NMOS bleeders'
+segment length typed a tenth as long in the NMOS core's script) by model_ton_own, and the logic
+fault (EN3 without its DS2 term) by logic_bench; in the ncore and pcore runs the layout faults
+(the finger gates' li-to-met1 contacts left off; the bleeder switches' gate via left off) by LVS.
 
-Mismatch (`make mc`, 30 fixed-seed samples at tt, schematic at the time of the run, before the
-PMOS repair): zap_ps ton_ns mean 110.88 ns, sigma 0.54 ns, least 109.52 ns, mean - 3 sigma
-109.25 ns; share mean 0.892, sigma 0.021, least 0.844, mean - 3 sigma 0.828; zap_nd ton_ns mean
-44.80 ns, sigma 0.26 ns, least 44.05 ns, mean - 3 sigma 44.03 ns. In CI on the repaired cell
-(extracted core): ps_ton 109.8-113.4 ns (mean - 3 sigma 109.4 ns), share 0.882-0.959, nd_ton 47.1-50.9 ns.
+Power-up (CI, powerup bench, seven corners): ready time (RDY) 4.57 us at tt, 3.50-6.52 us over the
+corners (longest at ss_hot); NMOS keeper on at 1.26-2.15 us; charge a tristate pad passes per
+external edge before the ready time at most 101.9 pC (ff_hot_rc_high; 46.1 pC at tt); supply peak
+before the ready time at most 0.124 mA.
 
-Crossings (run outside CI, every bench at ss 0 C 1.98 V, ff 70 C 1.62 V, ff 70 C and 0 C with high
-res and cap, ss 0 C and 70 C with low res and cap; table and commands in doc/design-notes.md,
-"Crossings"): every row met; lowest nd_ton 32.1 ns (ss, 0 C, low res and cap), highest glitch
-152.1 mV (ff, 70 C, 1.62 V), 150.3 mV at the first build's miss (ff, 70 C, high res and cap: 239 mV
-before the repair).
+Mismatch (`make mc`, 30 fixed-seed samples at tt, 2026-12-24, both cores extracted; its per-sample
+rows are in `benches/mc_rows.toml`, out of CI since CI would pass 30 minutes with them): zap_ps
+ton_ns mean 113.19 ns, sigma 1.049 ns, least 110.7 ns, mean - 3 sigma 110.04 ns; share mean 0.918,
+sigma 0.027, least 0.851, mean - 3 sigma 0.836; zap_nd ton_ns mean 48.34 ns, sigma 0.563 ns, least
+47.27 ns, mean - 3 sigma 46.65 ns.
 
-Printed beside the rows (CI, tt): HBM peak 0.310 A; pad peak 2.69 V (PS) and 3.51 V (ND); both keepers off for the whole 1 us of each zap; ready times after the supply ramp to the corner's own supply (drive bench, B-8) 3.6 us (NMOS side) and 1.58 us (PMOS side), the longest 4.83 us and 1.89 us at ss_hot; A to pad at code 2 mA into 10 pF and 10 kOhm 3.6 ns; OE to pad enabled 1.5 ns (code 2) and 1.0 ns (code 24); NFOOT and PHEAD bounce on a 24 mA edge 97 and 96 mV (122 and 124 mV at ff_hot); largest unused-gate kick on a pad edge 94 mV (NMOS) and 7.5 mV (PMOS) at code 2. The HBM source into a short (plain ngspice,
-`tests/test_hbm.py`): peak 0.312 A, rise 6.1 ns, decay 150 ns, inside JS-001's window at 500 V
-(0.30-0.37 A, 2-10 ns, 130-170 ns).
+Crossings (run outside CI on the cell before the power-up repair and the PMOS core, every bench at
+ss 0 C 1.98 V, ff 70 C 1.62 V, ff 70 C and 0 C with high res and cap, ss 0 C and 70 C with low res
+and cap; table and commands in doc/design-notes.md, "Crossings"): every row met. The power-up bench
+at the same crossings on the repaired cell (schematic PMOS half; design note 54): every power-up row
+met. The ss 0 C low-RC crossing is now the project corner ss_cold_rc_low in CI.
+
+Printed beside the rows (CI, tt): HBM peak 0.310 A; pad peak 2.75 V (PS) and 3.51 V (ND); both
+keepers off for the whole 1 us of each zap; A to pad at code 2 mA into 10 pF and 10 kOhm 3.63 ns;
+OE to pad enabled 1.54 ns (code 2) and 1.05 ns (code 24); NFOOT and PHEAD bounce on a 24 mA edge
+97 and 96 mV (122 and 125 mV at ff_hot); largest unused-gate kick on a pad edge 93 mV (NMOS) and
+7.3 mV (PMOS) at code 2; the model's clamp time-out 37.3 ns. The HBM source into a short (plain
+ngspice, `tests/test_hbm.py`): peak 0.312 A, rise 6.1 ns, decay 150 ns, inside JS-001's window at
+500 V (0.30-0.37 A, 2-10 ns, 130-170 ns).
 
 ## Set-up and use
 

@@ -20,31 +20,27 @@ Every figure below names the run that made it and its view.
 
 | run | what it is |
 |---|---|
-| CI | `signoff run signoff/laidra.toml` in `.ci/run`, clean clone, 2026-12-23, SIGNOFF PASS (five locked corners and the project corner ff_hot_rc_high; mismatch at tt; the model bench and the pad capacitance included) |
-| CI core | `signoff run signoff/laidra_ncore.toml` in the same CI run: DRC, LVS and C-only extraction of the drawn NMOS core, and its on-time row at tt, ss_cold and ff_hot |
-| plots | `make datasheet-plots J=2` (2026-12-23): `signoff sim signoff/laidra.toml zap_ps --corner tt --samples 0 -j 1 --out build/plots/zap_ps_tt`, the same for zap_nd (`--out build/plots/zap_nd_tt`), and `signoff sim signoff/laidra.toml drive --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at code=2,4,8,12,24 --samples 0 -j 2 --out build/plots/drive` |
-| static | `signoff sim signoff/laidra.toml idle held --corner ss_cold,ss_hot,ff_cold --samples 0 -j 1 --out build/plots/static` (2026-12-23): the static currents at the corners where CI does not run them |
-| powerup | `signoff sim signoff/laidra.toml powerup --corner C` at each of the five corners, on the cell with the ready block `laidra_ready` (schematic cell with the extracted NMOS core); a run outside CI |
-| drive, repaired | `signoff sim signoff/laidra.toml drive --corner tt --samples 0 -j 1`, on the cell with `laidra_ready`: sink 4.157 mA, source 3.539 mA at code 2 mA, tt |
+| CI | `signoff run signoff/laidra.toml` in `.ci/run`, clean clone of 9672463, 2026-12-24, SIGNOFF PASS (five locked corners and the project corners ff_hot_rc_high and ss_cold_rc_low; mismatch at tt; the model bench, the power-up bench and the pad capacitance included) |
+| CI ncore, CI pcore | `signoff run signoff/laidra_ncore.toml` and `signoff/laidra_pcore.toml` in the same CI run: DRC, LVS and C-only extraction of each drawn core, and its on-time row (NMOS: tt, ss_cold, ff_hot; PMOS: tt, ss_cold, ff_cold) |
+| plots | `make datasheet-plots J=2` (2026-12-24): `signoff sim signoff/laidra.toml zap_ps --corner tt --samples 0 -j 1 --out build/plots/zap_ps_tt`, the same for zap_nd (`--out build/plots/zap_nd_tt`), and `signoff sim signoff/laidra.toml drive --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at code=2,4,8,12,24 --samples 0 -j 2 --out build/plots/drive` |
+| static | `signoff sim signoff/laidra.toml idle held --corner ss_cold,ss_hot,ff_cold --samples 0 -j 6 --out build/plots/static` (2026-12-24): the static currents at the corners where CI does not run them |
+| mc | `make mc J=4` (2026-12-24): 30 fixed-seed samples of zap_ps and zap_nd at tt |
+| model corners | `signoff sim signoff/laidra.toml model --corner C --samples 0 -j 1` at each lock corner (2026-12-24) |
 
-CI, CI core, plots and static ran the cell before the power-up repair (one ready signal for both
-sides, "Power-up and ready time"). The repair changes the pre-driver's enable, the bleeder switches'
-gates and the static current's averaging window, not the fingers, the keepers or the clamp; of the
-runs above only powerup and drive, repaired, are on the repaired cell, and drive, repaired, gives
-CI's sink and source at tt. Every other figure from CI, plots and static is from the cell before
-the repair and has not been rerun on it.
+Every run above is on the cell as it stands: the ready block `laidra_ready`, both cores drawn.
 
-Views. **Extracted**: the NMOS core `laidra_ncore` (the twelve nfet fingers with their coupling
-capacitors and switched bleeders, MR1, MC1, Mdn1) as its C-only extraction, with every other block
-as schematic kit transistors, kit resistors and capacitors and estimated wire loads. Every run above
-uses that netlist (signoff's tables call it "schematic" because the other blocks are). A figure
-that depends on the PMOS half alone (the ND zap) is marked **schematic (PMOS half)**: that half is
-not drawn.
+Views. **Extracted**: both drawn cores as their C-only extractions, `laidra_ncore` (the twelve nfet
+fingers with their coupling capacitors and switched bleeders, MR1, MC1, Mdn1) and `laidra_pcore`
+(the twelve pfet fingers with their MOS coupling capacitors, switched bleeders and switch-gate
+logic, MR2, MC2, Mdp1), with every other block (decode, ready block, pre-driver, clamp) as
+schematic kit transistors, kit resistors and capacitors and estimated wire loads. Every run above
+uses that netlist (signoff's tables call it "schematic" because the other blocks are).
 
 Corners (process, supply, temperature, passives): tt 1.8 V 27 C; ss_cold 1.62 V 0 C; ss_hot 1.62 V
 70 C; ff_cold 1.98 V 0 C; ff_hot 1.98 V 70 C (slow corners with high, fast with low poly resistance
-and capacitance). ff_hot_rc_high (ff, 1.98 V, 70 C, high resistance and capacitance) is a project
-corner found outside CI and kept as a row.
+and capacitance). ff_hot_rc_high (ff, 1.98 V, 70 C, high resistance and capacitance) and
+ss_cold_rc_low (ss, 1.62 V, 0 C, low resistance and capacitance) are project corners found outside CI
+and kept in it.
 
 ## Pins
 
@@ -94,7 +90,8 @@ through 1 Ohm; every figure after the ready time unless it says otherwise.
 
 Sink current with the pad held at 10% of VDD, source current at 90% of VDD, A low then high, OE = 1,
 each the mean over 100 ns about 12 us after the supply ramp starts, long after the ready time. Run:
-plots (drive bench, `--at code=C`); view: extracted. The code 2 mA figures are also CI's sink and
+plots (drive bench, `--at code=C`); view: extracted. The figures are the same to the last digit as
+those of the cell before the power-up repair and the PMOS core's drawing. The code 2 mA figures are also CI's sink and
 source rows (same values).
 
 Sink (mA), pad at 0.1 VDD:
@@ -138,41 +135,41 @@ off its rail (set by the 10 kOhm and 10 pF load, not by the cell). All in ns.
 
 | delay | code | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| A to PAD, rising | 2 mA | 3.60 | 5.48 | 5.43 | 2.55 | 2.63 |
-| A to PAD, falling | 2 mA | 3.58 | 5.28 | 5.12 | 2.52 | 2.76 |
-| A to PAD, rising | 24 mA | 3.03 | 4.57 | 4.58 | 2.12 | 2.24 |
-| A to PAD, falling | 24 mA | 2.75 | 4.31 | 4.03 | 1.92 | 2.00 |
-| OE to PAD enable, to high | 2 mA | 1.51 | 2.11 | 2.10 | 1.14 | 1.19 |
-| OE to PAD enable, to low | 2 mA | 1.87 | 2.85 | 2.74 | 1.29 | 1.41 |
-| OE to PAD enable, to high | 24 mA | 1.04 | 1.44 | 1.46 | 0.77 | 0.81 |
-| OE to PAD enable, to low | 24 mA | 1.23 | 2.01 | 1.85 | 0.82 | 0.85 |
-| OE to PMOS row off | 2 mA | 0.81 | 1.18 | 1.11 | 0.61 | 0.62 |
+| A to PAD, rising | 2 mA | 3.63 | 5.52 | 5.47 | 2.57 | 2.65 |
+| A to PAD, falling | 2 mA | 3.61 | 5.31 | 5.16 | 2.55 | 2.78 |
+| A to PAD, rising | 24 mA | 3.05 | 4.59 | 4.60 | 2.13 | 2.25 |
+| A to PAD, falling | 24 mA | 2.77 | 4.34 | 4.05 | 1.93 | 2.01 |
+| OE to PAD enable, to high | 2 mA | 1.54 | 2.15 | 2.13 | 1.16 | 1.21 |
+| OE to PAD enable, to low | 2 mA | 1.88 | 2.86 | 2.74 | 1.29 | 1.42 |
+| OE to PAD enable, to high | 24 mA | 1.05 | 1.45 | 1.48 | 0.78 | 0.82 |
+| OE to PAD enable, to low | 24 mA | 1.23 | 2.02 | 1.85 | 0.82 | 0.85 |
+| OE to PMOS row off | 2 mA | 0.83 | 1.20 | 1.13 | 0.62 | 0.63 |
 | OE to NMOS row off | 2 mA | 1.30 | 2.00 | 2.04 | 0.89 | 0.93 |
-| OE to PMOS row off | 24 mA | 1.17 | 1.73 | 1.60 | 0.87 | 0.88 |
+| OE to PMOS row off | 24 mA | 1.19 | 1.75 | 1.62 | 0.88 | 0.89 |
 | OE to NMOS row off | 24 mA | 1.59 | 2.42 | 2.34 | 1.09 | 1.18 |
-| OE to PAD disable, from high | 2 mA | 28.3 | 28.8 | 29.0 | 27.7 | 28.0 |
-| OE to PAD disable, from low | 2 mA | 29.5 | 30.8 | 30.8 | 28.5 | 28.5 |
+| OE to PAD disable, from high | 2 mA | 28.4 | 28.8 | 29.1 | 27.9 | 28.1 |
+| OE to PAD disable, from low | 2 mA | 29.7 | 31.0 | 31.0 | 28.6 | 28.7 |
 
-The same run: 0 bit errors at every corner (16 bits of PRBS-7 at 20 Mb/s with OE low for some bits,
-codes 2 and 24 mA); NFOOT and PHEAD bounce on a 24 mA edge 97 and 96 mV at tt, at most 122 and
-124 mV (ff_hot); the largest kick on an unused gate at code 2 mA 94 mV (NMOS) and 7.5 mV (PMOS) at
-tt, at most 127 mV and 9.1 mV (ff_hot), against thresholds of 0.58 V and more.
+The same run: 0 bit errors at every corner, the project corners too (16 bits of PRBS-7 at 20 Mb/s
+with OE low for some bits, codes 2 and 24 mA); NFOOT and PHEAD bounce on a 24 mA edge 97 and 96 mV
+at tt, at most 122 and 125 mV (ff_hot); the largest kick on an unused gate at code 2 mA 93 mV
+(NMOS) and 7.3 mV (PMOS) at tt, at most 125 mV and 8.8 mV (ff_hot), against thresholds of 0.58 V
+and more.
 
 ### Static current
 
 Supply current from a settled transient, never an operating point; the worse of codes 2 and 24 mA.
 Idle: OE = 0, pad held at VSS (the specification's row) or at VDD. Held: OE = 1, pad unloaded and
 driven, codes 2 and 24 mA, A at both levels, the worst of the four. View: extracted. In nA. The
-benches now average over 29-30 us: the ready replica of `laidra_ready` charges slowly after the
-ready time, and at tt its tail read 10.2 nA over 14-15 us and 0.715 nA over 29-30 us (idle bench,
-schematic with the extracted NMOS core). The table below is from the cell before the power-up repair
-(CI and static, 2026-12-23, mean over 14-15 us) and has not been rerun in the new window.
+benches average over 29-30 us: the ready replica of `laidra_ready` charges slowly after the ready
+time, and at tt its tail read 10.2 nA over 14-15 us and 0.715 nA over 29-30 us (the design notes,
+note 52).
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|
-| idle, pad at VSS | 0.69 | 0.23 | 2.02 | 1.73 | 66.8 | CI at tt and ff_hot; static at the others |
-| idle, pad at VDD | 0.42 | 0.20 | 1.48 | 0.51 | 10.8 | CI at tt and ff_hot; static at the others |
-| held | 0.80 | 0.32 | 2.18 | 1.85 | 68.0 | CI at tt and ff_hot; static at the others |
+| idle, pad at VSS | 0.73 | 0.63 | 2.60 | 1.75 | 67.4 | CI at tt and ff_hot; static at the others |
+| idle, pad at VDD | 0.46 | 0.59 | 2.13 | 0.52 | 11.5 | CI at tt and ff_hot; static at the others |
+| held | 0.83 | 0.71 | 2.74 | 1.86 | 68.6 | CI at tt and ff_hot; static at the others |
 
 Limits: idle at most 150 nA at tt (row), at most 1 uA at ff_hot (stretch); held, the same as the
 project's rows.
@@ -199,26 +196,26 @@ time NDF passes the corner's finger threshold (`keeper_on_us`). Bench `powerup`:
 on its own 1 us ramp to the corner's supply through 1 Ohm, at codes 2 and 24 mA. Two have OE = A = 1
 from the start, their pads on 10 pF and 1 MOhm to VSS. Two are tristate (OE = A = 0), and another
 chip drives their pads through 1 kOhm with 1 ns edges, 0 to VDD and back, every 250 ns from the
-ramp's end on. Each figure is the worst over the cells that show it. Run: powerup (outside CI);
+ramp's end on. Each figure is the worst over the cells that show it. Run: CI (bench `powerup`);
 view: extracted.
 
-| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit (row) |
-|---|---|---|---|---|---|---|
-| ready time, RDY (us) | 4.57 | 5.79 | 6.52 | 3.50 | 4.05 | |
-| NMOS keeper on, NDF past the finger threshold (us) | 1.54 | 2.15 | 2.06 | 1.27 | 1.26 | |
-| VDD - NDF at the ready event (mV) | 59.8 | 79.9 | 48.2 | 63.0 | 44.0 | at most 300 (pu_ndf_gap) |
-| PDF at the ready event (mV) | < 0.1 | < 0.1 | < 0.1 | < 0.1 | < 0.1 | at most 300 (pu_pdf_ready) |
-| OE = A = 1: highest pad voltage before the ready time (mV) | 123.3 | 111.8 | 123.0 | 125.7 | 150.6 | at most 180 (pu_pad_early) |
-| OE = A = 1: pad over VDD 200 ns after the ready time | >= 0.9999 | >= 0.9999 | >= 0.9999 | >= 0.9999 | >= 0.9999 | at least 0.9 (pu_drive) |
-| OE = A = 1: supply peak before the ready time (mA) | 0.076 | 0.036 | 0.043 | 0.133 | 0.036 | |
-| OE = A = 1: supply peak over the run, the code 24 mA drive onset into 10 pF (mA) | 24.1 | 45.1 | 44.0 | 90.1 | 35.2 | |
-| tristate, external edges: largest mean pad current 20-200 ns after an edge after the ready time (uA) | 0.0044 | 0.0084 | 0.0108 | 0.0020 | 0.056 | at most 1 (pu_edge) |
-| tristate, external edges: largest charge per edge before the ready time (pC) | 46.1 | 28.5 | 40.3 | 49.4 | 61.4 | |
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff_hot_rc_high | ss_cold_rc_low | limit (row) |
+|---|---|---|---|---|---|---|---|---|
+| ready time, RDY (us) | 4.57 | 5.79 | 6.52 | 3.50 | 4.05 | 4.05 | 5.79 | |
+| NMOS keeper on, NDF past the finger threshold (us) | 1.54 | 2.15 | 2.06 | 1.27 | 1.26 | 1.26 | 2.15 | |
+| VDD - NDF at the ready event (mV) | 59.9 | 80.0 | 48.2 | 63.1 | 43.9 | 44.0 | 80.0 | at most 300 (pu_ndf_gap) |
+| PDF at the ready event (mV) | 0.08 | -0.05 | 0.12 | -0.12 | 0.19 | 0.20 | -0.04 | at most 300 (pu_pdf_ready) |
+| OE = A = 1: highest pad voltage before the ready time (mV) | 132.9 | 119.3 | 131.7 | 136.5 | 163.3 | 161.5 | 121.0 | at most 180 (pu_pad_early) |
+| OE = A = 1: pad over VDD 200 ns after the ready time | 1.0000 | 0.9999 | 0.9999 | 1.0000 | 1.0000 | 1.0000 | 0.9999 | at least 0.9 (pu_drive) |
+| OE = A = 1: supply peak before the ready time (mA) | 0.070 | 0.040 | 0.046 | 0.124 | 0.036 | 0.037 | 0.039 | |
+| OE = A = 1: supply peak over the run, the code 24 mA drive onset into 10 pF (mA) | 22.9 | 44.6 | 43.9 | 89.5 | 34.9 | 35.3 | 44.4 | |
+| tristate, external edges: largest mean pad current 20-200 ns after an edge after the ready time (uA) | 0.0056 | 0.0104 | 0.0135 | 0.0024 | 0.0566 | 0.0591 | 0.0040 | at most 1 (pu_edge) |
+| tristate, external edges: largest charge per edge before the ready time (pC) | 46.1 | 28.5 | 40.3 | 49.4 | 61.3 | 101.9 | 11.6 | |
 
-With OE = A = 1 the pad stays within 151 mV of VSS (ff_hot) until RDY rises, and drives to its
-supply within 200 ns after it. The supply draws at most 0.133 mA before the ready time; its peak
-over the run is the code 24 mA cell charging its 10 pF once enabled. The cell before the repair
-enabled its PMOS side at PDF-ready (kp = OE & PDF-ready). In the same bench it drove the pad to 1.62
+With OE = A = 1 the pad stays within 164 mV of VSS (ff_hot) until RDY rises, and drives to its
+supply within 200 ns after it. The supply draws at most 0.124 mA before the ready time; its peak
+over the run is the code 24 mA cell charging its 10 pF once enabled. The cell before the power-up
+repair (the same bench, run once outside CI on that cell) enabled its PMOS side at PDF-ready (kp = OE & PDF-ready). In the same bench it drove the pad to 1.62
 V at ss_hot and 1.98 V at ff_cold, drawing 41.9 mA and 86.6 mA from the supply, before even its
 NDF-ready inverter fired (2.51 us at ss_hot, 1.62 us at ff_cold). That inverter in turn fired long
 before the ready time the cell printed (NDF within 0.2 V of VDD: 4.83 us at ss_hot). See the review
@@ -227,13 +224,13 @@ of the built cell, R3-1, the review of the plan's new parts, P4-2, and the desig
 Tristate pad driven from outside: before Mdn1 is on, a pad edge is a small stress as far as the cell
 can tell. The NG nets have only their bleeders, so each edge before the ready time couples the NG
 nets over threshold and passes a short pulse through the NMOS fingers, up to the charge per edge in
-the table (at most 61.4 pC, ff_hot). That charge is the integral of the pad current's magnitude from
+the table (at most 101.9 pC, ff_hot_rc_high; 61.3 pC at ff_hot). That charge is the integral of the pad current's magnitude from
 20 ns after the edge to the next edge, 250 ns later. No bleeder value cures it. To keep the pulse
 under 1 uA, the gates would have to fall under about 0.44 V within 20 ns, a bleeder time constant of
 at most 20 ns, while the PS on-time needs at least about 29 ns (the review of the plan's new parts,
 P4-1). The bleeders bound each pulse to about one time constant. The NMOS keeper turns on at 1.26 to
-2.15 us (table). From the ready time on, the mean current 20-200 ns after an edge is at most 0.056
-uA (ff_hot), against the 1 uA row. A chip that drives this pad from elsewhere during power-up sees
+2.15 us (table). From the ready time on, the mean current 20-200 ns after an edge is at most 0.059
+uA (ff_hot_rc_high), against the 1 uA row. A chip that drives this pad from elsewhere during power-up sees
 these pulses until the ready time; it can hold its driver still until then.
 
 The drive bench still prints `ready_n_s` and `ready_p_s` (NDF within 0.2 V of VDD, PDF within
@@ -243,10 +240,13 @@ time.
 Supply ramp from 0 to 1.98 V in 1 us at every corner, OE = 0, pad loaded by 10 pF and 1 MOhm to VSS,
 codes 2 and 24 mA, the worse (run: CI, ramp bench; view: extracted):
 
-| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff_hot_rc_high | limit |
-|---|---|---|---|---|---|---|---|
-| pad glitch (mV) | 133.6 | 132.5 | 144.5 | 126.1 | 152.1 | 150.4 | 180 |
-| clamp peak current (nA) | 8.6 | 1.4 | 56 | 1.9 | 74 | 161 | 1 mA |
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff_hot_rc_high | ss_cold_rc_low | limit |
+|---|---|---|---|---|---|---|---|---|
+| pad glitch (mV) | 143.4 | 141.7 | 154.3 | 136.4 | 163.0 | 161.1 | 143.6 | 180 |
+| clamp peak current (nA) | 8.6 | 1.4 | 57 | 1.9 | 74 | 162 | 0.5 | 1 mA |
+
+The drawn PMOS core adds 14-17 mV to the glitch (its pad wiring to VDD, about 0.15 mV a
+femtofarad into the 10 pF load; the design notes, note 59): the least margin is 17 mV, at ff_hot.
 
 ### Pad capacitance
 
@@ -256,11 +256,11 @@ time: the pad is fed through 1 kOhm from a source that ramps 100 mV up in 200 ns
 settled middle of the two slopes divided by the difference of the pad's own slopes, which cancels
 the pad's leakage. It includes the twelve pad-to-gate coupling capacitors (their gates are held at
 VSS through the off pre-driver and Mdn1), both sides' drain junctions and the wiring of the
-extracted core and the estimated pad bus. Run: CI (bench `padcap`, `benches/padcap.sp`, stretch row cpad; `make padcap` runs the same at the five corners); view: extracted.
+extracted cores. Run: CI (bench `padcap`, `benches/padcap.sp`, stretch row cpad; `make padcap` runs the same at the five corners); view: extracted.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| pad capacitance at VDD/2 (pF) | 2.14 | 2.36 | 2.39 | 1.91 | 1.93 |
+| pad capacitance at VDD/2 (pF) | 2.21 | 2.43 | 2.46 | 1.97 | 2.00 |
 
 At 1.62 V the pad sits lower (VDD/2 = 0.81 V), where the junctions are less reverse biased, and
 the slow corners also take the high-capacitance passives, so they show the most.
@@ -276,37 +276,37 @@ voltage (NMOS: V(NG) - V(VSS); PMOS: V(VDD) - V(PG)) stays above the corner's co
 threshold (a finger at 100 nA times W/L, |Vds| = 0.1 V, found by a replica finger in the same deck).
 Share: at the peak of the pad current, the least over the most channel current per micron among the
 twelve NMOS fingers. Keeper hold: how long NDF (PS) or Mdp1's source-gate voltage (ND) stays under
-the threshold; 1000 ns means the whole run. Run: CI (zap_ps and zap_nd). Views: PS, extracted; ND,
-schematic (PMOS half).
+the threshold; 1000 ns means the whole run. Run: CI (zap_ps and zap_nd). View: extracted.
 
-| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff_hot_rc_high | limit |
-|---|---|---|---|---|---|---|---|
-| NMOS threshold vth_n (V) | 0.634 | 0.683 | 0.629 | 0.637 | 0.583 | 0.583 | |
-| PS on-time, unused NMOS gates (ns) | 112.1 | 115.3 | 116.1 | 112.6 | 106.3 | 134.0 | at least 25 |
-| PS share | 0.936 | 0.927 | 0.960 | 0.927 | 0.943 | 0.960 | at least 0.6 |
-| PS rail peak V(VDD) - V(VSS) over 1 us (V) | 1.95 | 2.01 | 2.01 | 1.87 | 1.89 | 1.87 | at most 3 |
-| PS pad peak (V) | 2.69 | 2.75 | 2.77 | 2.70 | 2.64 | 2.58 | |
-| PS keeper hold, NDF (ns) | 1000 | 1000 | 1000 | 1000 | 1000 | 1000 | |
-| PMOS threshold vth_p (V) | 0.845 | 0.939 | 0.793 | 0.859 | 0.713 | 0.713 | |
-| ND on-time, unused PMOS gates (ns) | 49.2 | 40.6 | 64.8 | 38.3 | 71.6 | 76.3 | at least 25 |
-| ND rail peak over 1 us (V) | 2.14 | 2.23 | 2.20 | 2.06 | 2.03 | 2.03 | at most 3 |
-| ND pad peak V(VDD) - V(PAD) (V) | 3.51 | 3.61 | 3.59 | 3.38 | 3.36 | 3.35 | |
-| ND keeper hold, PDF (ns) | 1000 | 1000 | 1000 | 1000 | 1000 | 1000 | |
-| HBM peak current (A) | 0.310 | 0.310 | 0.310 | 0.310 | 0.310 | 0.310 | |
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff_hot_rc_high | ss_cold_rc_low | limit |
+|---|---|---|---|---|---|---|---|---|
+| NMOS threshold vth_n (V) | 0.634 | 0.683 | 0.629 | 0.637 | 0.583 | 0.583 | 0.683 | |
+| PS on-time, unused NMOS gates (ns) | 113.4 | 116.8 | 116.6 | 112.6 | 107.4 | 135.0 | 91.1 | at least 25 |
+| PS share | 0.940 | 0.932 | 0.959 | 0.931 | 0.947 | 0.962 | 0.906 | at least 0.6 |
+| PS rail peak V(VDD) - V(VSS) over 1 us (V) | 1.97 | 2.02 | 2.03 | 1.88 | 1.90 | 1.88 | 2.04 | at most 3 |
+| PS pad peak (V) | 2.75 | 2.80 | 2.84 | 2.73 | 2.70 | 2.64 | 2.86 | |
+| PS keeper hold, NDF (ns) | 1000 | 1000 | 1000 | 1000 | 1000 | 1000 | 1000 | |
+| PMOS threshold vth_p (V) | 0.845 | 0.939 | 0.793 | 0.859 | 0.713 | 0.713 | 0.939 | |
+| ND on-time, unused PMOS gates (ns) | 48.3 | 40.3 | 64.0 | 37.4 | 70.5 | 75.4 | 31.6 | at least 25 |
+| ND rail peak over 1 us (V) | 2.14 | 2.22 | 2.20 | 2.06 | 2.03 | 2.03 | 2.23 | at most 3 |
+| ND pad peak V(VDD) - V(PAD) (V) | 3.51 | 3.61 | 3.60 | 3.39 | 3.37 | 3.36 | 3.62 | |
+| ND keeper hold, PDF (ns) | 1000 | 1000 | 1000 | 1000 | 1000 | 1000 | 1000 | |
+| HBM peak current (A) | 0.310 | 0.310 | 0.310 | 0.310 | 0.310 | 0.310 | 0.310 | |
 
 The HBM source alone, into a short (plain ngspice, the measurement of `tests/test_hbm.py`, run
 2026-12-23): peak 0.312 A, rise 6.1 ns, decay 150 ns, inside JS-001's window at 500 V (0.30-0.37 A,
 2-10 ns, 130-170 ns).
 
-Mismatch (run: CI, 30 fixed-seed samples at tt; view: extracted): PS on-time 109.8 to 113.4 ns,
-mean minus three sigma 109.4 ns (stretch row: at least 20 ns); share 0.882 to 0.959; ND on-time
-47.1 to 50.9 ns (schematic PMOS half).
+Mismatch (run: mc, 30 fixed-seed samples at tt; view: extracted): PS on-time 110.7 to 114.8 ns,
+mean 113.19 ns, sigma 1.05 ns, mean minus three sigma 110.04 ns (CI's stretch row ps_ton_mismatch
+gives the same 110.04 ns: at least 20 ns); share 0.851 to 0.969, mean minus three sigma 0.836; ND
+on-time 47.3 to 49.5 ns, mean minus three sigma 46.65 ns.
 
-The shortest ND on-time (38.3 ns at ff_cold) ends as the rail falls: when the power clamp's trigger
+The shortest ND on-time at a lock corner (37.4 ns at ff_cold) ends as the rail falls: when the power clamp's trigger
 times out the clamp conducts harder, the rail falls (at ff_cold from 1.78 V at 30 ns to 1.63 V at 40
 ns), and the PMOS fingers' source-gate voltage, which follows the rail less 0.8 to 1 V, falls under
-the threshold (the design notes, note 22). Outside CI, at ss, 0 C with low poly resistance and
-capacitance, the same mechanism gives 32.1 ns (the design notes, "Crossings"). The ND margin
+the threshold (the design notes, note 22). At ss, 0 C with low poly resistance and capacitance (the
+project corner ss_cold_rc_low, CI) the same mechanism gives 31.6 ns, the least ND margin found. The ND margin
 therefore follows the clamp; see item 5 of "What changed".
 
 ### Model
@@ -438,20 +438,18 @@ following.
 - ngspice models no snapback, second breakdown or heating: the figures are gate timing and channel
   current sharing under a 500 V HBM network at code 2 mA, never a kV rating or an HBM class. The
   original's 8 kV does not carry over.
-- The NMOS core is drawn and extracted for capacitance only (no wire resistance); the PMOS half,
-  the pre-driver, the ready block, the decode, the keeper network of the PMOS side and the clamp
-  are schematic with estimated wire loads. The ND figures and the source current rest on the PMOS
-  schematic.
+- Both cores are drawn and extracted for capacitance only (no wire resistance); the pre-driver,
+  the ready block, the decode and the clamp are schematic with estimated wire loads.
 - Size: the drawn NMOS core alone is 94.05 x 154.91 um (14,569 um2, `python3
   layout/laidra_ncore.py`). That is over a 70 um pad pitch either way, so the cell as drawn does
   not fit a 70 um pitch in either orientation. The PMOS core (`laidra_pcore`) is 49.45 x 120.12 um
   (5,940 um2, `python3 layout/laidra_pcore.py`): it fits a 70 um pitch in width with 20.5 um to
   spare. A pad ring at 70 um pitch needs a narrower NMOS core (its twelve 1000 um poly bleeders
   take most of its area) or a wider pitch.
-- Power-up: the figures come from one run of the powerup bench at each of the five corners,
-  outside CI; the crossings of "Crossings" in the design notes were not run with it. Before the
-  ready time, an edge forced onto the tristate pad passes up to 61.4 pC (ff_hot); only the window
-  after the ready time is held to the 1 uA row.
+- Power-up: before the ready time, an edge forced onto the tristate pad passes up to 101.9 pC
+  (ff_hot_rc_high); only the window after the ready time is held to the 1 uA row. The power-up
+  bench ran at the crossings of "Crossings" once, outside CI, on the schematic PMOS half (the
+  design notes, note 54).
 - Not run for this datasheet: NS and PD modes (the drain diodes conduct forward there), pin-to-pin
   stress, machine and charged-device models, latch-up; the zaps at codes other than 2 mA
   (`make zap` runs them one at a time); the PMOS fingers' current share; mismatch at corners other
@@ -497,9 +495,21 @@ current: 1.046 (source, ss_cold, 24 mA).
 
 The twelve nfet fingers (G4 G3 G2 G4 G1 G4 | G4 G0 G4 G2 G3 G4) with their MIM coupling capacitors
 in a chevron of equal routes, the switched bleeders, and MR1, MC1, Mdn1. Generator:
-`layout/laidra_ncore.py` (`make layout`). Run: CI core: no DRC violation, LVS match (56 devices and
+`layout/laidra_ncore.py` (`make layout`). Run: CI ncore: no DRC violation, LVS match (56 devices and
 11 ports), 379 fF of extracted wiring. Size 94.05 x 154.91 um, over a 70 um pad pitch either way
 ("Limits of the claim").
+
+### The drawn PMOS core
+
+![laidra_pcore](laidra_pcore.png)
+
+The twelve pfet fingers (the same group order, dummy gates tied to VDD) in one n-well with an n-tap
+ring and a VSS p-tap ring around it; beside them Mdp1 as fingers with a short PHEAD bus, MC2, the
+twelve switched bleeders with their group switches, and a p-substrate hole holding MR2 in its own
+VSS ring and the switch-gate logic's nfets; the twelve MOS coupling capacitors in two rows of six
+above. Generator: `layout/laidra_pcore.py` (`make layout`). Run: CI pcore: no DRC violation, LVS
+match (55 devices and 13 ports), 812 fF of extracted wiring (128 fF on PAD, 115 fF of it to VDD).
+Size 49.45 x 120.12 um, inside a 70 um pitch in width.
 
 ### On-time against MR1 length and MC1 area
 
