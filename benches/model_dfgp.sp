@@ -1,14 +1,8 @@
 * model_dfgp: the PMOS keeper network's block runs for laidra.model (threshold, MR2, MC2)
-* At one corner, VDD grounded and VSS below it, as in the ND zap; each voltage is written with the
-* sign it has in that mode (vrail = V(VDD) - V(VSS), vpdf = V(VDD) - V(PDF), Mdp1's source-gate
-* voltage), each run to its own data file:
-*  - the corner's pfet threshold, Vsg at 100 nA * W/L with Vsd = 0.1 V (the replica of zap_nd);
-*  - A: MR2's current law: PDF held at VDD through a 1 kOhm sense resistor while VSS sweeps down;
-*  - B: the keeper's charge: VSS stepped to -vstep through 10 Ohm in 2 ns, PDF left to fall through
-*    MR2 against MC2 and Mdp1's gate; PHEAD loaded by 1 pF to VSS, standing for the PG nets that
-*    the pre-driver's last stages tie to it in a zap.
-* laidra.model reads model_vthp.dat, model_mr2.dat and model_pdf.dat.
-.include ../ip/laidra_dfgp.spice
+* VDD grounded and VSS below it, as in the ND zap: the pfet threshold (the replica of zap_nd), MR2's
+* current while VSS sweeps down (A), and PDF's fall against MC2 and Mdp1's gate after a rail step (B),
+* each in the drawn PMOS core with its finger row's nets resting on VSS through 1 GOhm.
+.include ../ip/laidra_pcore.spice
 .param vstep=3
 * replica finger (W 86, L 0.18: Id = 100 nA * W/L = 47.8 uA), source and body at VDD, drain 0.1 V
 * below; Vrg sets the gate Vrg below VDD
@@ -19,12 +13,30 @@ XREP rd rg 0 0 sky130_fd_pr__pfet_01v8 w=86 l=0.18 ad=68.8 as=24.94 pd=173.6 ps=
 Va 0 ra 0
 Rra ra vssa 10
 Rsa 0 pdfa 1k
-XDFa 0 vssa pdfa pha laidra_dfgp
+XPCa pada 0 vssa pdfa pha ndfa rdya cga pga0 pga1 pga2 pga3 pga4 laidra_pcore
+Rtapad pada vssa 1g
+Rtandf ndfa vssa 1g
+Rtardy rdya vssa 1g
+Rtacg cga vssa 1g
+Rtapg0 pga0 vssa 1g
+Rtapg1 pga1 vssa 1g
+Rtapg2 pga2 vssa 1g
+Rtapg3 pga3 vssa 1g
+Rtapg4 pga4 vssa 1g
 Rha pha vssa 1meg
 * B: the rail step; 1 us as the zap
 Vb 0 rb pwl(0 0 5n 0 7n {vstep})
 Rrb rb vssb 10
-XDFb 0 vssb pdfb phb laidra_dfgp
+XPCb padb 0 vssb pdfb phb ndfb rdyb cgb pgb0 pgb1 pgb2 pgb3 pgb4 laidra_pcore
+Rtbpad padb vssb 1g
+Rtbndf ndfb vssb 1g
+Rtbrdy rdyb vssb 1g
+Rtbcg cgb vssb 1g
+Rtbpg0 pgb0 vssb 1g
+Rtbpg1 pgb1 vssb 1g
+Rtbpg2 pgb2 vssb 1g
+Rtbpg3 pgb3 vssb 1g
+Rtbpg4 pgb4 vssb 1g
 Chb phb vssb 1p
 .control
 set num_threads=1

@@ -17,8 +17,7 @@
 *    switches) and the clamp's time-out (the output i2 of its second inverter).
 .include ../ip/laidra_ncore.spice
 .include ../ip/laidra_predrv.spice
-.include ../ip/laidra_pout.spice
-.include ../ip/laidra_dfgp.spice
+.include ../ip/laidra_pcore.spice
 .include ../ip/laidra_clamp.spice
 .include hbm.inc
 .param vhbm=-500 cchip=200p vg=3 vd=1.4 vw=2
@@ -27,8 +26,7 @@ Vf 0 rf pwl(0 0 20n 0 40n {vg})
 Rf rf vssf 1
 Vfp 0 rfp pwl(0 0 10n 0 12n {vd} 20n {vd} 40n {vg+vd})
 Rfp rfp padf 1
-XPOf padf 0 pgf0 pgf1 pgf2 pgf3 pgf4 vssf vssf vssf 0 laidra_pout
-XDFf 0 vssf pdff phf laidra_dfgp
+XPCf padf 0 vssf pdff phf vssf vssf 0 pgf0 pgf1 pgf2 pgf3 pgf4 laidra_pcore
 Rdf pdff 0 1k
 XPRf vssf vssf vssf vssf vssf vssf vssf nff phf
 + ngf0 ngf1 ngf2 ngf3 ngf4 pgf0 pgf1 pgf2 pgf3 pgf4 0 vssf laidra_predrv
@@ -45,8 +43,7 @@ Vwp 0 rwp pwl(0 0 20n 0 25n {vw+vd})
 Rwp rwp padw 1
 Vwc cgs vssw pwl(0 0 45n 0 46n {vw})
 Rwc cgs cgw 1k
-XPOw padw 0 pgw0 pgw1 pgw2 pgw3 pgw4 vssw vssw vssw cgw laidra_pout
-XDFw 0 vssw pdfw phw laidra_dfgp
+XPCw padw 0 vssw pdfw phw vssw vssw cgw pgw0 pgw1 pgw2 pgw3 pgw4 laidra_pcore
 Rdw pdfw 0 1k
 XPRw vssw vssw vssw vssw vssw vssw vssw nfw phw
 + ngw0 ngw1 ngw2 ngw3 ngw4 pgw0 pgw1 pgw2 pgw3 pgw4 0 vssw laidra_predrv
@@ -61,8 +58,7 @@ Rnw4 ngw4 vssw 1meg
 Vmeter padp hbmp 0
 XHBM hbmp 0 hbm_js001 vhbm={vhbm}
 XNCp padp vssp 0 ndfp 0 nfp ngp0 ngp1 ngp2 ngp3 ngp4 laidra_ncore
-XPOp padp 0 pgp0 pgp1 pgp2 pgp3 pgp4 vssp ndfp vssp cgp laidra_pout
-XDFp 0 vssp pdfp php laidra_dfgp
+XPCp padp 0 vssp pdfp php ndfp vssp cgp pgp0 pgp1 pgp2 pgp3 pgp4 laidra_pcore
 Rdp pdfp 0 1k
 XPRp vssp vssp vssp vssp vssp vssp vssp nfp php
 + ngp0 ngp1 ngp2 ngp3 ngp4 pgp0 pgp1 pgp2 pgp3 pgp4 0 vssp laidra_predrv

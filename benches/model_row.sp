@@ -12,7 +12,7 @@
 * at any length it is swept to (through 1 MOhm a 2 um MR1 lifted NDF past Mdn1's threshold).
 .include ../ip/laidra_ncore.spice
 .include ../ip/laidra_predrv.spice
-.include ../ip/laidra_pout.spice
+.include ../ip/laidra_pcore.spice
 .include ../ip/laidra_clamp.spice
 .include hbm.inc
 .param vs=0.4 vhbm=500 cchip=200p
@@ -46,7 +46,10 @@ Rh3 ph3 vddr 1g
 Vmeter padp hbm 0
 XHBM hbm 0 hbm_js001 vhbm={vhbm}
 XP padp 0 vddp ndfp vddp nfp ngp0 ngp1 ngp2 ngp3 ngp4 laidra_ncore
-XPO padp vddp pgp0 pgp1 pgp2 pgp3 pgp4 0 ndfp 0 cgp laidra_pout
+* the PMOS core: its fingers' drain diodes carry the rail; its keeper's PDF and PHEAD float
+XPC padp vddp 0 pdfr phr ndfp 0 cgp pgp0 pgp1 pgp2 pgp3 pgp4 laidra_pcore
+Rtpdf pdfr 0 1g
+Rtphd phr 0 1g
 XCL vddp 0 cgp laidra_clamp
 Cchip vddp 0 {cchip}
 Rnp ndfp 0 1k

@@ -2,10 +2,8 @@
 
 Each block run is a plain ngspice deck in benches/ (model_dfg, model_row: the NMOS side; model_dfgp,
 model_nd: the PMOS side), assembled into a run folder with signoff's $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, one thread, no cache. Where the netlist holds the drawn PMOS core as one flat
-laidra_pcore (no laidra_pout or laidra_dfgp inside), each deck instance XPO<tag> of laidra_pout and
-XDF<tag> of laidra_dfgp becomes one laidra_pcore instance XPC<tag>, joined by port names; a port
-that neither instance names gets its own net, tied to the instance's VSS through 1 GOhm. The command
+$SIGNOFF_NETLIST, one thread, no cache. The decks name the drawn blocks (laidra_ncore,
+laidra_pcore), which the netlist holds as schematic or as extraction alike. The command
 bench `model` (bench()) makes the block runs and the transistors' zap_ps and zap_nd on the same
 netlist and prints the model's figures against theirs.
 """
@@ -399,110 +397,20 @@ def hbm_network(root: Path = ROOT) -> Dict[str, float]:
 
 # ---------------------------------------------------------------- decks
 
-def subckt_ports(text: str, name: str) -> List[str] | None:
-    """The port names of subcircuit `name` in a netlist, or None where it is not defined."""
-    for ln in post._logical_lines(text):
-        w = ln.split()
-        if w[0].lower() == ".subckt" and len(w) > 1 and w[1].lower() == name.lower():
-            return [x for x in w[2:] if "=" not in x]
-    return None
-
-
-def pcore_instances(lines: List[str], ip: Path = ROOT / "ip",
-                    pcore_ports: List[str] | None = None) -> List[str]:
-    """Deck lines with each XPO<tag> (laidra_pout) and XDF<tag> (laidra_dfgp) instance replaced
-    by one XPC<tag> laidra_pcore instance, its nets joined by port name. A port that neither names
-    gets the net <tag>_<port>, tied to the instance's VSS through 1 GOhm."""
-    blocks = {}
-    for b in ("laidra_pout", "laidra_dfgp", "laidra_pcore"):
-        ports = pcore_ports if (b == "laidra_pcore" and pcore_ports) else \
-            subckt_ports((ip / f"{b}.spice").read_text(), b)
-        if not ports:
-            raise ModelError(f"{ip / (b + '.spice')}: no .subckt {b}")
-        blocks[b] = [x.upper() for x in ports]
-    joined: List[str] = []
-    for ln in lines:                              # continuations joined, so each instance is one line
-        if ln.startswith("+") and joined:
-            joined[-1] += " " + ln[1:].strip()
-        else:
-            joined.append(ln)
-    nets: Dict[str, Dict[str, str]] = {}
-    first: Dict[str, int] = {}
-    out: List[str] = []
-    for ln in joined:
-        w = ln.split()
-        model_ = w[-1].lower() if w else ""
-        m = re.fullmatch(r"x(po|df)(\w*)", w[0].lower()) if w else None
-        if model_ in ("laidra_pout", "laidra_dfgp") and m and \
-                (m.group(1) == "po") == (model_ == "laidra_pout"):
-            ports = blocks[model_]
-            pos = w[1:-1]
-            if len(pos) != len(ports):
-                raise ModelError(f"'{ln}': {len(pos)} nets for the {len(ports)} ports of {model_}")
-            tag = m.group(2)
-            have = nets.setdefault(tag, {})
-            for port, net in zip(ports, pos):
-                if have.get(port, net).lower() != net.lower():
-                    raise ModelError(f"XPO{tag} and XDF{tag} join {port} to different nets")
-                have[port] = net
-            if tag not in first:
-                first[tag] = len(out)
-                out.append("")
-            continue
-        out.append(ln)
-    for tag, have in nets.items():
-        if "VSS" not in have:
-            raise ModelError(f"XPO{tag}/XDF{tag}: no VSS net")
-        inst, ties = [], []
-        for port in blocks["laidra_pcore"]:
-            if port in have:
-                inst.append(have[port])
-            else:
-                net = f"{tag}_{port}".lower()
-                inst.append(net)
-                ties.append(f"Rtie_{net} {net} {have['VSS']} 1g")
-        out[first[tag]] = "\n".join([f"XPC{tag} {' '.join(inst)} laidra_pcore"] + ties)
-    return out
-
-
-def _missing_blocks(names: Sequence[str], have: str, ip: Path, seen: set) -> List[str]:
-    """The schematic files of blocks that laidra_pad instantiates but the netlist lacks (and of
-    their own children), their includes dropped."""
-    out: List[str] = []
-    for name in names:
-        if name in seen or subckt_ports(have, name) is not None:
-            continue
-        seen.add(name)
-        path = ip / f"{name}.spice"
-        if not path.is_file():
-            raise ModelError(f"{name}: neither in the netlist nor in {ip}")
-        text = path.read_text()
-        kids = sorted({w[-1].lower() for w in (ln.split() for ln in post._logical_lines(text))
-                       if w[0].lower().startswith("x") and w[-1].lower().startswith("laidra_")})
-        out += _missing_blocks(kids, have + text, ip, seen)
-        out += [ln for ln in text.splitlines() if not ln.lower().startswith(".include")]
-    return out
-
-
-def assemble(deck: Path, params: Dict[str, str] | None = None, pad: bool = False,
-             netlist: str | None = None) -> str:
+def assemble(deck: Path, params: Dict[str, str] | None = None, pad: bool = False) -> str:
     """A bench deck for a run folder holding header.spice and cells.spice.
 
     The deck's includes of ip/ become the header and the cells' netlist; laidra_pad's instance
     lines and wire loads come from ip/laidra_pad.spice without its includes, with the schematic of
     any block it names that the netlist lacks; the bench parts (hbm.inc, code_pins.inc) are
     spliced in; $ROOT is the project's root; params override the deck's .param values by name.
-    Given the netlist, laidra_pout and laidra_dfgp instances become laidra_pcore ones where the
-    netlist holds laidra_pcore alone (the drawn PMOS core, extracted).
+    The decks name the drawn blocks (laidra_ncore, laidra_pcore), which the netlist holds as
+    schematic or extraction alike.
     """
     lines = deck.read_text().splitlines()
     out = [lines[0], ".include header.spice", ".include cells.spice"]
     if pad:
         padtext = (ROOT / "ip/laidra_pad.spice").read_text()
-        if netlist is not None:
-            kids = [w[-1].lower() for w in (ln.split() for ln in post._logical_lines(padtext))
-                    if w[0].lower().startswith("x") and w[-1].lower().startswith("laidra_")]
-            out += _missing_blocks(kids, netlist, ROOT / "ip", set())
         out += [ln for ln in padtext.splitlines() if not ln.lower().startswith(".include")]
     for ln in lines[1:]:
         w = ln.split()
@@ -516,10 +424,6 @@ def assemble(deck: Path, params: Dict[str, str] | None = None, pad: bool = False
             for k, v in params.items():
                 ln = re.sub(rf"\b{k}=\S+", f"{k}={v}", ln)
         out.append(ln.replace("$ROOT", str(ROOT)))
-    if netlist is not None and subckt_ports(netlist, "laidra_pout") is None:
-        ports = subckt_ports(netlist, "laidra_pcore")
-        if ports is not None:
-            out = pcore_instances(out, pcore_ports=ports)
     return "\n".join(out) + "\n"
 
 
@@ -563,17 +467,16 @@ def block_runs(work: Path, header: Path, netlist: Path, zap_code: int | None = N
     hbm = {"vhbm": f"{net['v_hbm']:g}", "cchip": f"{net['c_chip']:g}"}
     nd_hbm = {"vhbm": f"{-net['v_hbm']:g}", "cchip": f"{net['c_chip']:g}"}
     jobs = {
-        "dfg": (work / "model_dfg", assemble(ROOT / "benches/model_dfg.sp",
-                                             _size_params(text), netlist=text)),
-        "row": (work / "model_row", assemble(ROOT / "benches/model_row.sp", hbm, netlist=text)),
-        "dfgp": (work / "model_dfgp", assemble(ROOT / "benches/model_dfgp.sp", netlist=text)),
-        "nd": (work / "model_nd", assemble(ROOT / "benches/model_nd.sp", nd_hbm, netlist=text)),
+        "dfg": (work / "model_dfg", assemble(ROOT / "benches/model_dfg.sp", _size_params(text))),
+        "row": (work / "model_row", assemble(ROOT / "benches/model_row.sp", hbm)),
+        "dfgp": (work / "model_dfgp", assemble(ROOT / "benches/model_dfgp.sp")),
+        "nd": (work / "model_nd", assemble(ROOT / "benches/model_nd.sp", nd_hbm)),
     }
     if zap_code is not None:
         for mode in ("ps", "nd"):
             jobs[f"zap_{mode}"] = (work / f"zap_{mode}",
                                    assemble(ROOT / f"benches/zap_{mode}.sp",
-                                            {"code": str(zap_code)}, pad=True, netlist=text))
+                                            {"code": str(zap_code)}, pad=True))
     with ThreadPoolExecutor(max_workers=_jobs()) as ex:
         futs = {k: ex.submit(run_deck, f, txt, header, netlist) for k, (f, txt) in jobs.items()}
         errors = []

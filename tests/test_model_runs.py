@@ -277,67 +277,6 @@ def test_printed_figures_needs_both_sides():
         runs.printed_figures(text.replace("nd_hold_ns", "nd_hold"))
 
 
-# ---------------------------------------------------------------- the drawn PMOS core in decks
-
-def _ip(tmp_path):
-    ip = tmp_path / "ip"
-    ip.mkdir()
-    (ip / "laidra_pout.spice").write_text(
-        ".subckt laidra_pout PAD VDD PG0 PG1 PG2 PG3 PG4 VSS NDF RDY CG\n.ends laidra_pout\n")
-    (ip / "laidra_dfgp.spice").write_text(".subckt laidra_dfgp VDD VSS PDF PHEAD\n.ends\n")
-    (ip / "laidra_pcore.spice").write_text(
-        ".subckt laidra_pcore PAD VDD VSS PDF PHEAD NDF RDY CG PG0 PG1 PG2 PG3 PG4\n.ends\n")
-    return ip
-
-
-def test_pcore_instances_join_by_port_name(tmp_path):
-    ip = _ip(tmp_path)
-    pair = ["* deck", "XPOg pad 0 p0 p1 p2 p3 p4 vss ndf rdy cg laidra_pout", "R1 a b 1k",
-            "XDFg 0 vss pdf ph laidra_dfgp", ".end"]
-    for lines in (pair, [pair[0], pair[3], pair[2], pair[1], pair[4]]):   # either order
-        out = runs.pcore_instances(lines, ip)
-        inst = [ln for ln in out if ln.startswith("XPCg")]
-        assert inst == ["XPCg pad 0 vss pdf ph ndf rdy cg p0 p1 p2 p3 p4 laidra_pcore"]
-        assert "R1 a b 1k" in out and not any("laidra_pout" in ln for ln in out)
-    # a lone row: the keeper's ports get their own nets, tied to VSS
-    out = "\n".join(runs.pcore_instances(["XPO pad 0 p0 p1 p2 p3 p4 vss ndf rdy cg laidra_pout",
-                                          "+ "][:1], ip))
-    assert "XPC pad 0 vss _pdf _phead ndf rdy cg p0 p1 p2 p3 p4 laidra_pcore" in out
-    assert "Rtie__pdf _pdf vss 1g" in out
-    # a continuation line is joined before the instance is read
-    out = runs.pcore_instances(["XDFk 0 vss", "+ pdf ph laidra_dfgp"], ip)
-    assert out[0].startswith("XPCk k_pad 0 vss pdf ph ")
-    with pytest.raises(runs.ModelError):                     # two VSS nets for one core
-        runs.pcore_instances([pair[1], "XDFg 0 vsx pdf ph laidra_dfgp"], ip)
-    with pytest.raises(runs.ModelError):                     # a net short
-        runs.pcore_instances(["XDFg 0 vss pdf laidra_dfgp"], ip)
-
-
-def test_assemble_uses_the_core_the_netlist_holds(tmp_path):
-    deck = tmp_path / "d.sp"
-    deck.write_text("* title\n.include ../ip/laidra_pout.spice\n"
-                    "XPOa pad 0 p0 p1 p2 p3 p4 vss ndf rdy cg laidra_pout\n.end\n")
-    flat = ".subckt laidra_pcore PAD VDD VSS PDF PHEAD NDF RDY CG PG0 PG1 PG2 PG3 PG4\n.ends\n"
-    a = runs.assemble(deck, netlist=flat)
-    assert "laidra_pout" not in a.split("\n", 3)[3] and "XPCa pad 0 vss a_pdf" in a
-    schematic = flat + ".subckt laidra_pout PAD VDD PG0 PG1 PG2 PG3 PG4 VSS NDF RDY CG\n.ends\n"
-    assert "XPOa pad 0" in runs.assemble(deck, netlist=schematic)
-    assert "XPOa pad 0" in runs.assemble(deck)
-
-
-def test_assemble_pad_adds_the_blocks_the_netlist_lacks(tmp_path):
-    deck = tmp_path / "d.sp"
-    deck.write_text("* title\n.end\n")
-    names = ("laidra_decode", "laidra_ready", "laidra_predrv", "laidra_ncore", "laidra_pout",
-             "laidra_dfgp", "laidra_clamp")
-    net = "".join(f".subckt {n} A\n.ends\n" for n in names)
-    a = runs.assemble(deck, pad=True, netlist=net)
-    assert ".subckt laidra_pcore" in a.lower()           # the pad's wrapper, from ip/
-    assert a.lower().count(".subckt laidra_pout") == 0   # its children come from the netlist
-    with_core = net + ".subckt laidra_pcore A\n.ends\n"
-    assert ".subckt laidra_pcore" not in runs.assemble(deck, pad=True, netlist=with_core).lower()
-
-
 def _row():
     """A stress path with a 10 Ohm clamp one 1 V drop under the pad, and a gate coupled at 0.7
     under and 0.6 over a 0.6 V threshold, bleeder 100 ns."""
