@@ -3,8 +3,8 @@ Laidra: design review table
 
 Each finding of the plan's review (DR-1 to DR-9), of its second round (R2-1, R2-2), of the
 review of the first build (B-1 to B-11), of the review of the built cell (R3-1 to R3-4) and of the
-review of the plan's new parts (P4-1, P4-2, P4-5 to P4-7), with the test or run that shows it and
-its status. P4-3 and P4-4 concern the input mode, which is not built; they have no row yet.
+review of the plan's new parts (P4-1 to P4-7), with the test or run that shows it and its status.
+P4-3 and P4-4 concern the input mode, which is not built.
 "Run" names a bench of ``signoff/laidra.toml`` (``signoff sim signoff/laidra.toml BENCH --corner
 CORNER``) or a make target. "Schematic" means every block as kit transistors; "extracted" means
 both drawn cores (``laidra_ncore``, ``laidra_pcore``) as their C-only extractions with the rest
@@ -201,6 +201,18 @@ they say so.
      - met: NMOS core 94.05 x 154.91 um and PMOS core 49.45 x 120.12 um stated against the 70 um
        pitch; the closing ``.ci/run`` took 27.1 minutes, after the mismatch run's per-sample rows
        moved to ``make mc`` (design note 55)
+   * - P4-3
+     - Receiver in ND: a lone small second-stage junction leaves VDD - RX at about 3.16 V at
+       ss_cold, over the 3 V budget
+     - ``zap_nd`` (and the NS and PD benches) printing rx_peak_v, a project row at most 3 V at every
+       corner
+     - not built: the input mode (``signoff/pending`` row input_stage)
+   * - P4-4
+     - A six-transistor Schmitt cannot keep 0.1 VDD of hysteresis at both ss_cold and ff_hot inside
+       the 0.35 / 0.65 VDD levels
+     - ``rx`` bench at every corner: threshold and hysteresis rows, after a threshold sweep at every
+       corner
+     - not built: the input mode (``signoff/pending`` row input_stage)
 
 Run cases (not rows)
 --------------------

@@ -46,8 +46,9 @@ models; SIGNOFF PASS; it labels every row "on the schematic" because the decode,
 the pre-driver and the clamp stay schematic, while its netlists of both cores are Magic's
 extractions). "ncore" and "pcore" are `signoff run signoff/laidra_ncore.toml` and
 `signoff/laidra_pcore.toml` in the same run (kind analog: DRC, LVS, extraction and the core's
-on-time row; both SIGNOFF PASS). `signoff/pending` holds two project rows, for parts of the
-specification's later work not built: the input stage and the technique on the power clamp. View:
+on-time row; both SIGNOFF PASS). `signoff/pending` holds three project rows: two for parts of the
+specification's later work not built (the input stage and the technique on the power clamp) and one
+for a stale passage in the plan, which the project does not edit. View:
 "extracted" is both drawn cores (`laidra_ncore`: NMOS fingers, coupling capacitors, switched
 bleeders, MR1, MC1, Mdn1; `laidra_pcore`: PMOS fingers, MOS coupling capacitors, switched bleeders
 and their switch-gate logic, MR2, MC2, Mdp1) as their C-only extractions with the rest of the cell
