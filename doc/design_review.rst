@@ -11,7 +11,7 @@ both drawn cores (``laidra_ncore``, ``laidra_pcore``) as their C-only extraction
 schematic. Status words:
 **met** (shown by the named run at the corners named), **fixed** (a case found and mended, kept as
 a row), **open** (run, not met everywhere; in ``signoff/pending``), **not built**. "CI" without a
-date is ``.ci/run`` on a clean clone of 9672463 (2026-12-24, 27.1 minutes, every configuration
+date is ``.ci/run`` on a clean clone of eba2724 (2026-12-24, 25.6 minutes, every configuration
 SIGNOFF PASS), on the repaired cell with both cores extracted, at the five lock corners and the
 project corners ff_hot_rc_high and ss_cold_rc_low. Rows above R3-1 quote the earlier CI runs where
 they say so.
@@ -199,7 +199,7 @@ they say so.
      - The drawn NMOS core (94 x 155 um) is over a 70 um pad pitch; no CI time for the new runs
      - the datasheet's size statement ("Limits of the claim"); the closing CI run's time
      - met: NMOS core 94.05 x 154.91 um and PMOS core 49.45 x 120.12 um stated against the 70 um
-       pitch; the closing ``.ci/run`` took 27.1 minutes, after the mismatch run's per-sample rows
+       pitch; the closing ``.ci/run`` took 25.6 minutes, after the mismatch run's per-sample rows
        moved to ``make mc`` (design note 55)
    * - P4-3
      - Receiver in ND: a lone small second-stage junction leaves VDD - RX at about 3.16 V at

@@ -40,8 +40,8 @@ laidra_dfgp: the pfet fingers, their switch-gate logic and the PMOS keeper) by
 
 ## Results
 
-"CI" is `signoff run signoff/laidra.toml` in `.ci/run` on a clean clone of 9672463 with an empty
-HOME and ../shared beside it (2026-12-24, 27.1 minutes for the whole of `.ci/run`, 152 tests; kind
+"CI" is `signoff run signoff/laidra.toml` in `.ci/run` on a clean clone of eba2724 with an empty
+HOME and ../shared beside it (2026-12-24, 25.6 minutes for the whole of `.ci/run`, 149 tests; kind
 models; SIGNOFF PASS; it labels every row "on the schematic" because the decode, the ready block,
 the pre-driver and the clamp stay schematic, while its netlists of both cores are Magic's
 extractions). "ncore" and "pcore" are `signoff run signoff/laidra_ncore.toml` and

@@ -20,7 +20,7 @@ Every figure below names the run that made it and its view.
 
 | run | what it is |
 |---|---|
-| CI | `signoff run signoff/laidra.toml` in `.ci/run`, clean clone of 9672463, 2026-12-24, SIGNOFF PASS (five locked corners and the project corners ff_hot_rc_high and ss_cold_rc_low; mismatch at tt; the model bench, the power-up bench and the pad capacitance included) |
+| CI | `signoff run signoff/laidra.toml` in `.ci/run`, clean clone of eba2724, 2026-12-24, SIGNOFF PASS (five locked corners and the project corners ff_hot_rc_high and ss_cold_rc_low; mismatch at tt; the model bench, the power-up bench and the pad capacitance included) |
 | CI ncore, CI pcore | `signoff run signoff/laidra_ncore.toml` and `signoff/laidra_pcore.toml` in the same CI run: DRC, LVS and C-only extraction of each drawn core, and its on-time row (NMOS: tt, ss_cold, ff_hot; PMOS: tt, ss_cold, ff_cold) |
 | plots | `make datasheet-plots J=2` (2026-12-24): `signoff sim signoff/laidra.toml zap_ps --corner tt --samples 0 -j 1 --out build/plots/zap_ps_tt`, the same for zap_nd (`--out build/plots/zap_nd_tt`), and `signoff sim signoff/laidra.toml drive --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at code=2,4,8,12,24 --samples 0 -j 2 --out build/plots/drive` |
 | static | `signoff sim signoff/laidra.toml idle held --corner ss_cold,ss_hot,ff_cold --samples 0 -j 6 --out build/plots/static` (2026-12-24): the static currents at the corners where CI does not run them |

@@ -409,8 +409,8 @@ otherwise.
     corner, the power-up bench and its fault. Fix: the per-sample stretch rows that `make mc`
     summarises (ps_ton_mc, ps_share_mc, nd_ton_mc) moved to `benches/mc_rows.toml`, which `make mc`
     adds to signoff/laidra.toml in build/mc.toml; the locked ps_ton_mismatch (30 samples of zap_ps)
-    stays in CI, which then took 27.1 minutes on a clean clone (2026-12-24, every configuration
-    SIGNOFF PASS). `make mc` on the cell with both cores extracted (2026-12-24, 26 minutes at -j 4):
+    stays in CI, which then took 27.1 minutes on a clean clone (2026-12-24; 25.6 minutes on the
+    final commit; every configuration SIGNOFF PASS). `make mc` on the cell with both cores extracted (2026-12-24, 26 minutes at -j 4):
     PS on-time mean 113.19 ns, sigma 1.049 ns, least 110.7 ns, mean - 3 sigma 110.04 ns; share
     mean 0.918, sigma 0.027, least 0.851, mean - 3 sigma 0.836; ND on-time mean 48.34 ns, sigma
     0.563 ns, least 47.27 ns, mean - 3 sigma 46.65 ns.
