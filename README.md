@@ -147,7 +147,7 @@ OE to pad enabled 1.54 ns (code 2) and 1.05 ns (code 24); NFOOT and PHEAD bounce
 97 and 96 mV (122 and 125 mV at ff_hot); largest unused-gate kick on a pad edge 93 mV (NMOS) and
 7.3 mV (PMOS) at code 2; the model's clamp time-out 37.3 ns. The HBM source into a short (plain
 ngspice, `tests/test_hbm.py`): peak 0.312 A, rise 6.1 ns, decay 150 ns, inside JS-001's window at
-500 V (0.30-0.37 A, 2-10 ns, 130-170 ns).
+500 V (0.30-0.37 A, 2-10 ns, 130-170 ns) (the zap figures are for this source).
 
 ## Set-up and use
 

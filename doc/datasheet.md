@@ -58,9 +58,12 @@ Top cell `laidra_pad PAD A OE DS0 DS1 DS2 VDD VSS` (`ip/laidra_pad.spice`).
 | VSS | supply | ground; floats in an ND-mode discharge |
 
 Every NMOS body is VSS and every PMOS body VDD. A, OE and DS0..DS2 are CMOS inputs on VDD and VSS;
-the benches drive them through 1 kOhm. Until the internal ready signal RDY rises after power-up
-(at most 7.15 us after the supply starts to ramp, and 35.4 us at ss_cold; "Power-up and ready
-time"), or while the supply is under the ready block's level ("Brown-out"), neither side
+the benches drive them through 1 kOhm. Drive A and OE from logic with nanosecond edges, as the
+benches do through kit inverters. The inputs have no hysteresis: an edge that lasts microseconds
+fails at fast corners and high codes, where the pad switches more than once and the supply current
+spikes (A falling over 10 us at ff_hot and code 24 mA; the same edge switches the pad once at tt,
+at ss_cold and at code 2 mA). Until the internal ready signal RDY rises after power-up (up to
+35.4 us after the supply starts to ramp, at 0 C and 1.62 V; "Power-up and ready time"), or while the supply is under the ready block's level ("Brown-out"), neither side
 drives, whatever A and OE are; an edge forced onto the pad from outside in that window passes a
 short pulse through the NMOS fingers (same section).
 
@@ -85,7 +88,8 @@ always on.
 ## Electrical characteristics
 
 Conditions: the five corners above. Supply ramped from 0 in 1 us to the corner's own supply
-through 1 Ohm; every figure after the ready time unless it says otherwise.
+through 1 Ohm (a much faster ramp fails: "Power-up and ready time"); every figure after the ready
+time unless it says otherwise.
 
 ### Drive
 
@@ -200,14 +204,16 @@ the clamp gate CG low in a supply ramp. Once RDY is high, both sides are enabled
 bleeder is off.
 
 Ready time: from the start of the ramp until RDY settles above half the supply (`ready_us`). The
-chip must not expect the pad to drive before it: at most 7.15 us (ss_hot), and 35.4 us at ss_cold,
-where the detector takes about 30 us to say that the supply is up (0 C, 1.62 V). NMOS keeper on: the
-time NDF passes the corner's finger threshold (`keeper_on_us`). Bench `powerup`: four cells, each
-on its own 1 us ramp to the corner's supply through 1 Ohm, at codes 2 and 24 mA. Two have OE = A = 1
-from the start, their pads on 10 pF and 1 MOhm to VSS. Two are tristate (OE = A = 0), and another
-chip drives their pads through 1 kOhm with 1 ns edges, 0 to VDD and back, every 250 ns from the
-ramp's end to 10.9 us and from 39.9 us to the end, 41.5 us. Each figure is the worst over the cells
-that show it. Run: CI (bench `powerup`, largest step 20 ns); view: extracted.
+chip must not expect the pad to drive before it. The ready time is longest at 0 C and the lowest
+supply on every process, because the detector's currents are smallest there: allow 35.4 us (ss_cold,
+where the detector takes about 30 us to say that the supply is up). 7.15 us (ss_hot) is the longest
+at the table's other corners; at 0 C and 1.62 V, typical and fast transistors also take over 20 us.
+NMOS keeper on: the time NDF passes the corner's finger threshold (`keeper_on_us`). Bench `powerup`:
+four cells, each on its own 1 us ramp to the corner's supply through 1 Ohm, at codes 2 and 24 mA.
+Two have OE = A = 1 from the start, their pads on 10 pF and 1 MOhm to VSS. Two are tristate (OE = A
+= 0), and another chip drives their pads through 1 kOhm with 1 ns edges, 0 to VDD and back, every
+250 ns from the ramp's end to 10.9 us and from 39.9 us to the end, 41.5 us. Each figure is the worst
+over the cells that show it. Run: CI (bench `powerup`, largest step 20 ns); view: extracted.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff_hot_rc_high | ss_cold_rc_low | limit (row) |
 |---|---|---|---|---|---|---|---|---|
@@ -258,6 +264,12 @@ codes 2 and 24 mA, the worse (run: CI, ramp bench; view: extracted):
 The drawn PMOS core adds 14-17 mV to the glitch (its pad wiring to VDD, about 0.15 mV a
 femtofarad into the 10 pF load; the design notes, note 59): the least margin is 18.5 mV, at ff_hot.
 
+Ramp the supply from 0 in 1 us or longer. A much faster ramp fails (tristate, 10 pF and 1 MOhm,
+any code): the PMOS gate nets, held near VSS by their MOS capacitors, lag the supply, and the
+tristate pad is lifted well past 180 mV. For a ramp of tens of nanoseconds the pfet fingers lift it
+nearly to VDD and the clamp conducts hundreds of mA; for a ramp of about a tenth of a microsecond
+the glitch is still past 180 mV at ff_hot.
+
 ### Brown-out and the supply-level detector
 
 The ready block holds a supply-level detector. Two stacks, five nfet diodes (W 4, L 0.5 um) and two
@@ -293,7 +305,9 @@ Under the falling level the cell is released: the pad is high-impedance and ever
 conducts. The falling level lies above the supply at which the cell stops following A (about 0.9 V
 at ss_cold, 0.8 V at tt, 0.7 V at ff_hot), and down to 1.0 V the keepers held NFOOT and PHEAD under
 25 mV on a 24 mA edge (a code 24 mA cell held ready while its supply was stepped down: scratch runs
-outside CI at tt, ss_cold and ff_hot, on the cell before its detector, not repeated since); the rising level lies at least 285 mV under the lowest supply, 1.62 V. The detector's
+outside CI at tt, ss_cold and ff_hot, on the cell before its detector, not repeated since). At the
+corners in the table, the rising level lies at least 285 mV under the lowest supply, 1.62 V; with
+slow pfets and fast nfets it comes much closer to it, and the ready time grows. The detector's
 static current (run: detector) is 10.3 nA at tt, 0.49 nA at ss_cold, 9.5 nA at ss_hot, 22.6 nA at
 ff_cold and 261 nA at ff_hot; the cell's idle current is 11.2 nA at tt and 321.7 nA at ff_hot (CI).
 
@@ -345,7 +359,8 @@ the slow corners also take the high-capacitance passives, so they show the most.
 
 ## Behaviour under PS-mode and ND-mode discharge
 
-Stress: a 500 V human-body-model network (100 pF, 1.5 kOhm, ANSI/ESDA/JEDEC JS-001) into the pad,
+Stress: a 500 V human-body-model network (100 pF, 1.5 kOhm and a 5 uH series loop, which gives the
+6.1 ns rise below; ANSI/ESDA/JEDEC JS-001) into the pad,
 from rest; the rest of the chip is 200 pF between the rails. PS mode: VSS grounded, VDD floats up
 through the PMOS drain diodes. ND mode: VDD grounded, VSS floats down through the NMOS drain diodes.
 A = OE = 0 and code 2 mA (the specification's case, with eleven unused fingers a side), over 1 us.
@@ -373,7 +388,13 @@ the threshold; 1000 ns means the whole run. Run: CI (zap_ps and zap_nd). View: e
 
 The HBM source alone, into a short (plain ngspice, the measurement of `tests/test_hbm.py`, run
 2026-12-23): peak 0.312 A, rise 6.1 ns, decay 150 ns, inside JS-001's window at 500 V (0.30-0.37 A,
-2-10 ns, 130-170 ns).
+2-10 ns, 130-170 ns). Every zap figure is for this source. With a slower source near the 10 ns end
+of the standard's rise window (the same 100 pF, 1.5 kOhm and 500 V, with a larger loop inductance)
+the ND on-time fails at ss_cold_rc_low, code 2 mA: the clamp triggers within the first few
+nanoseconds, the floating rail drops, and the unused PMOS gates, which follow the rail, dip just
+under threshold for about a nanosecond, which ends the first interval within a few nanoseconds,
+far short of 25 ns; the gates then stay on for the rest of the usual on-time. With the 5 uH loop the
+same corner gives the table's 31.9 ns.
 
 Mismatch (run: mc, 30 fixed-seed samples at tt; view: extracted): PS on-time 110.7 to 114.8 ns,
 mean 113.19 ns, sigma 1.05 ns, mean minus three sigma 110.04 ns (CI's stretch row ps_ton_mismatch
