@@ -118,7 +118,8 @@ catches it: a fault reruns its row's bench at that row's corners only, one after
 
 Power-up (CI, powerup bench, seven corners): ready time (RDY) 5.45 us at tt, 3.81-7.15 us over the
 corners but ss_cold and ss_cold_rc_low, where the supply-level detector's nanoampere stacks make it
-35.4 us (design note 72); NMOS keeper on at 1.26-2.15 us; charge a tristate pad passes per external
+35.4 us (design note 72; at 0 C and 1.62 V every process takes over 20 us, the datasheet's "Power-up
+and ready time"); NMOS keeper on at 1.26-2.15 us; charge a tristate pad passes per external
 edge before the ready time at most 101.3 pC (ff_hot_rc_high; 45.8 pC at tt); supply peak before the
 ready time at most 0.153 mA (20 ns steps).
 

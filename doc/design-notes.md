@@ -645,6 +645,14 @@ every target of the specification; then the same with the mended files copied in
 89. **A stale layout picture**: `doc/laidra_ncore.png` still showed the label PDF where the core
     has NRDY (the rename of the departures). Redrawn by `make layout`.
 
+## CI time
+
+90. **CI past its 30 minutes again.** The clean-clone `.ci/run` of b60ab28, a change to documents
+    alone, took 31 min 27 s, against 29 min 57 s for a0b696d with the same benches and rows.
+    Cause: the cell's configuration runs its rows (1474 s) and then its faults (391 s), one after
+    the other, and left no margin for the run-to-run spread. Fix: none made yet; `ci_time` stands
+    in `signoff/pending`.
+
 ## Departures from the plan
 
 - **PMOS coupling capacitor**: an nfet MOS capacitor from PG to VSS (6 x 5 um a finger), not a
