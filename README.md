@@ -44,7 +44,10 @@ laidra_dfgp: the pfet fingers, their switch-gate logic and the PMOS keeper) by
 ## Results
 
 "CI" is `signoff run signoff/laidra.toml` in `.ci/run` on a clean clone of a0b696d with an empty
-HOME and ../shared beside it (2026-12-24, 29 minutes 57 seconds for the whole of `.ci/run`, 175
+HOME and ../shared beside it (2026-12-24, 29 minutes 57 seconds for the whole of `.ci/run`; the
+latest clean-clone run, of 2460a83, after changes to documents and `signoff/pending` alone, took
+33 minutes 26 seconds, over the specification's 30-minute aim, which stands in `signoff/pending` as
+ci_time, with the same verdicts and the same bo_pad_rise figure; 175
 tests: each planted fault reruns the shortest row that catches it, and the drawn cores'
 configurations run beside the cell's; kind models; SIGNOFF OPEN: every row but one is met, and
 the one failing row, bo_pad_rise at ff_hot, stands in `signoff/pending`; it labels every row "on the schematic" because the decode, the ready

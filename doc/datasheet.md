@@ -61,11 +61,12 @@ Every NMOS body is VSS and every PMOS body VDD. A, OE and DS0..DS2 are CMOS inpu
 the benches drive them through 1 kOhm. Drive A and OE from logic with nanosecond edges, as the
 benches do through kit inverters. The inputs have no hysteresis: an edge that lasts microseconds
 fails at fast corners and high codes, where the pad switches more than once and the supply current
-spikes (A falling over 10 us at ff_hot and code 24 mA; the same edge switches the pad once at tt,
-at ss_cold and at code 2 mA). Until the internal ready signal RDY rises after power-up (up to
-35.4 us after the supply starts to ramp, at 0 C and 1.62 V; "Power-up and ready time"), or while the supply is under the ready block's level ("Brown-out"), neither side
-drives, whatever A and OE are; an edge forced onto the pad from outside in that window passes a
-short pulse through the NMOS fingers (same section).
+spikes (A falling over 10 us at ff_hot and code 24 mA; the same edge switches the pad once at tt, at
+ss_cold and at code 2 mA). Until the internal ready signal RDY rises after power-up (up to 35.4 us
+after the supply starts to ramp, at 0 C and 1.62 V; "Power-up and ready time"), or while the supply
+is under the ready block's level ("Brown-out"), neither side drives, whatever A and OE are; an edge
+forced onto the pad from outside in that window passes a short pulse through the NMOS fingers (same
+section).
 
 ## Tying the code pins
 

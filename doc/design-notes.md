@@ -651,7 +651,8 @@ every target of the specification; then the same with the mended files copied in
     alone, took 31 min 27 s, against 29 min 57 s for a0b696d with the same benches and rows.
     Cause: the cell's configuration runs its rows (1474 s) and then its faults (391 s), one after
     the other, and left no margin for the run-to-run spread. Fix: none made yet; `ci_time` stands
-    in `signoff/pending`.
+    in `signoff/pending`. The next clean-clone run, of 2460a83 (pending and documents only), took
+    33 min 26 s (rows 1607 s, faults 386 s).
 
 ## Departures from the plan
 
